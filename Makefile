@@ -1,0 +1,47 @@
+# OttTileThermometer build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := ott_bias ott_ldo ott_supply_good ott_level_shifter \
+          ott_reference ott_resistor_trim ott_mirror_trim ott_oscillator
+LOGIC := ott_counter ott_control
+
+CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
+LOGIC_NETLISTS := $(LOGIC:%=build/logic/%.spice)
+
+.PHONY: all cells logic test pytest signoff convert curvature clean
+
+all: cells logic
+
+cells: $(CELL_NETLISTS)
+logic: $(LOGIC_NETLISTS)
+
+# xschem wants a writable home for its own state
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
+	@grep -qi '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+include flow/synth.mk
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/ott.toml
+
+# One fast conversion at typical, read as a temperature
+convert: all
+	signoff sim signoff/ott.toml system --corner typical | tee build/convert.log
+	$(PYTHON) -m ott_thermometer.read build/convert.log
+
+# Shared curvature k, fitted on the typical corner
+curvature: all
+	signoff sim signoff/ott.toml trim --corner typical | tee build/curvature.log
+	$(PYTHON) -m ott_thermometer.write_curvature build/curvature.log ott_thermometer/curvature.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,6 @@
+"""Trim and code-to-temperature conversion for OttTileThermometer."""
+
+from .conversion import TrimRecord, frequency, reading
+from .trim import choose_itrim, choose_rtrim, fit_curvature, worst
+
+__all__ = ["TrimRecord", "frequency", "reading", "choose_itrim", "choose_rtrim", "fit_curvature", "worst"]
