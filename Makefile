@@ -3,9 +3,9 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := ott_bias ott_ldo ott_supply_good ott_level_shifter \
-          ott_reference ott_resistor_trim ott_mirror_trim ott_oscillator
-LOGIC := ott_counter ott_control
+# Leaves and logic not drawn yet are absent here and stand in signoff/pending
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+LOGIC := $(basename $(notdir $(wildcard rtl/*.sv)))
 
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
 LOGIC_NETLISTS := $(LOGIC:%=build/logic/%.spice)
@@ -23,7 +23,7 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@grep -qi '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-include flow/synth.mk
+-include flow/synth.mk
 
 test: all pytest signoff
 

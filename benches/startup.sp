@@ -29,13 +29,13 @@ xcounter osc gate clear
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 count12 count13 count14
 + vcore 0 ott_counter
 
-.save v(vdda) v(vcore) v(sgood) v(xcore.xref.sense)
+.save v(vdda) v(vcore) v(sgood) v(xcore.r1top)
 .control
 tran 0.2n 41u
 
 * reference current, read as the voltage across R1
-meas tran ref_final avg v(xcore.xref.sense) from=39u to=41u
-let ref_error = abs(v(xcore.xref.sense) / ref_final - 1)
+meas tran ref_final avg v(xcore.r1top) from=39u to=41u
+let ref_error = abs(v(xcore.r1top) / ref_final - 1)
 meas tran tlast when ref_error=0.01 cross=last
 let settle_us = (tlast - 11u) * 1e6
 if settle_us < 0
@@ -44,7 +44,7 @@ end
 
 * release and what follows it
 meas tran trelease when v(sgood)=0.6 rise=1
-meas tran ref_release find v(xcore.xref.sense) at=$&trelease
+meas tran ref_release find v(xcore.r1top) at=$&trelease
 meas tran vcore_dip min v(vcore) from=$&trelease to=41u
 meas tran vcore_peak max v(vcore)
 let good = v(sgood) gt 0.6

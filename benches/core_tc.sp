@@ -1,0 +1,48 @@
+* core_tc: sensing core alone on a 1.2 V source, oscillator frequency and supply current
+
+.param rcode=4 icode=8 vcore_level=1.2
+.param bit_high=1.2
+
+* supply through a source resistance
+vsupply supply 0 pwl(0 0 100n {vcore_level})
+rsupply supply vcore 10
+
+* static trim codes
+vr0 r0drive 0 {bit_high*(rcode-2*floor(rcode/2))}
+vr1 r1drive 0 {bit_high*(floor(rcode/2)-2*floor(rcode/4))}
+vr2 r2drive 0 {bit_high*floor(rcode/4)}
+vi0 i0drive 0 {bit_high*(icode-2*floor(icode/2))}
+vi1 i1drive 0 {bit_high*(floor(icode/2)-2*floor(icode/4))}
+vi2 i2drive 0 {bit_high*(floor(icode/4)-2*floor(icode/8))}
+vi3 i3drive 0 {bit_high*floor(icode/8)}
+rr0 r0drive rtrim0 1k
+rr1 r1drive rtrim1 1k
+rr2 r2drive rtrim2 1k
+ri0 i0drive itrim0 1k
+ri1 i1drive itrim1 1k
+ri2 i2drive itrim2 1k
+ri3 i3drive itrim3 1k
+
+* enable after the reference has settled
+ven endrive 0 pwl(0 0 0.4u 0 0.45u 1.2)
+ren endrive en 1k
+
+xcore vcore 0 en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
+
+* osc load: wire plus one clock pin
+cwire osc 0 10f
+xload q qn osc d resetn vcore 0 sg13g2_dfrbp_1
+vd d 0 0
+rd d 0 1k
+vresetn resetdrive 0 0
+rreset resetdrive resetn 1k
+
+.tran 0.1n 2.2u 0 0.25n
+.save v(osc) v(xcore.r1top) i(vsupply)
+
+.meas tran edge_first when v(osc)=0.6 rise=1 td=1.0u
+.meas tran edge_last when v(osc)=0.6 rise=41 td=1.0u
+.meas tran freq_mhz param='40/(edge_last-edge_first)/1e6'
+.meas tran idd_ua avg par('-i(vsupply)*1e6') from=1.0u to=2.2u
+.meas tran vr1_mv avg par('v(xcore.r1top)*1e3') from=1.0u to=2.2u
+.end
