@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 # Leaves and logic not drawn yet are absent here and stand in signoff/pending
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
-LOGIC := $(basename $(notdir $(wildcard rtl/*.sv)))
+LOGIC := $(if $(wildcard flow/synth.mk),$(basename $(notdir $(wildcard rtl/*.sv))))
 
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
 LOGIC_NETLISTS := $(LOGIC:%=build/logic/%.spice)
