@@ -23,10 +23,11 @@ ri1 i1drive itrim1 1k
 ri2 i2drive itrim2 1k
 ri3 i3drive itrim3 1k
 
-* enable after the reference has settled
-ven endrive 0 pwl(0 0 0.4u 0 0.45u 1.2)
+* enable once the reference has settled (about 2.5 us)
+ven endrive 0 pwl(0 0 2.5u 0 2.55u 1.2)
 ren endrive en 1k
 
+.include ../cells/ott_core.spice
 xcore vcore 0 en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
 
 * osc load: wire plus one clock pin
@@ -37,12 +38,12 @@ rd d 0 1k
 vresetn resetdrive 0 0
 rreset resetdrive resetn 1k
 
-.tran 0.1n 2.2u 0 0.25n
+.tran 0.1n 3.5u 0 0.25n
 .save v(osc) v(xcore.r1top) i(vsupply)
 
-.meas tran edge_first when v(osc)=0.6 rise=1 td=1.0u
-.meas tran edge_last when v(osc)=0.6 rise=41 td=1.0u
-.meas tran freq_mhz param='40/(edge_last-edge_first)/1e6'
-.meas tran idd_ua avg par('-i(vsupply)*1e6') from=1.0u to=2.2u
-.meas tran vr1_mv avg par('v(xcore.r1top)*1e3') from=1.0u to=2.2u
+.meas tran edge_first when v(osc)=0.6 rise=1 td=3.0u
+.meas tran edge_last when v(osc)=0.6 rise=21 td=3.0u
+.meas tran freq_mhz param='20/(edge_last-edge_first)/1e6'
+.meas tran idd_ua avg par('-i(vsupply)*1e6') from=3.0u to=3.5u
+.meas tran vr1_mv avg par('v(xcore.r1top)*1e3') from=3.0u to=3.5u
 .end

@@ -1,64 +1,101 @@
-OttTileThermometer start-up bench: 10 us rail ramp, 30 us settle, ring loaded by the counter
+OttTileThermometer start-up: 10 us rail ramp and 50 us settle with the ring stopped
 .include ../cells/ott_core.spice
 
-* rail ramp from zero, vref valid throughout
+* rail and reference
 vrail rail 0 pwl(0 0 1u 0 11u {vdd})
-rrail rail vdda 1
+rrail rail vdda 10
+crail vdda 0 100p
 vrefsrc refsrc 0 {vref}
 rref refsrc vref 1k
+cref vref 0 2p
 
-* typical trim codes, counter gate held open
-vrt0 rtrim0 0 1.2
-vrt1 rtrim1 0 1.2
-vrt2 rtrim2 0 0
-vit0 itrim0 0 0
-vit1 itrim1 0 0
-vit2 itrim2 0 0
-vit3 itrim3 0 1.2
-vgate gatesrc 0 1.2
-rgate gatesrc gate 100
-vclear clearsrc 0 0
-rclear clearsrc clear 100
+* trim codes rtrim=3, itrim=8, ring held stopped
+vrt0 rt0src 0 1.2
+rrt0 rt0src rtrim0 1k
+vrt1 rt1src 0 1.2
+rrt1 rt1src rtrim1 1k
+vrt2 rt2src 0 0
+rrt2 rt2src rtrim2 1k
+vit0 it0src 0 0
+rit0 it0src itrim0 1k
+vit1 it1src 0 0
+rit1 it1src itrim1 1k
+vit2 it2src 0 0
+rit2 it2src itrim2 1k
+vit3 it3src 0 1.2
+rit3 it3src itrim3 1k
+ven ensrc 0 0
+ren ensrc ring_en 1k
 
+* macro
 xbias vdda 0 nbias ott_bias
 xldo vdda 0 vref nbias vcore ott_ldo
-xsg vdda 0 vref nbias good ott_supply_good
-xls vdda vcore 0 good sgood ott_level_shifter
-xcore vcore 0 sgood rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
-xcounter osc gate clear
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 count12 count13 count14
-+ vcore 0 ott_counter
+xgood vdda 0 vref nbias good ott_supply_good
+xshift vdda vcore 0 good sgood ott_level_shifter
+xcore vcore 0 ring_en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
+
+* loads: the synchroniser input on sgood and the gate-sync clock pin on osc
+xsync sgood_n sgood vcore 0 sg13g2_inv_1
+xsgood_wire sgood 0 cparasitic C=10f
+xosc_load osc 0 cparasitic C=8f
 
 .save v(vdda) v(vcore) v(sgood) v(xcore.r1top)
 .control
-tran 0.2n 41u
+* The print step leaves the step free once the ramp is over.
+tran 0.5u 61u
 
-* reference current, read as the voltage across R1
-meas tran ref_final avg v(xcore.r1top) from=39u to=41u
-let ref_error = abs(v(xcore.r1top) / ref_final - 1)
-meas tran tlast when ref_error=0.01 cross=last
-let settle_us = (tlast - 11u) * 1e6
-if settle_us < 0
-  let settle_us = 0
+* Every figure comes from a measure of this run: a sentinel shows a failed one.
+* A run that stopped early prints nothing.
+let tend = time[length(time) - 1]
+let ref_final = -1
+let tlast = -1
+let trelease = -1
+let ref_release = -1
+let vcore_min = -1
+let vcore_peak = -1
+
+* reference, read as the voltage across the trimmed R1
+if tend ge 60.9u
+meas tran ref_final avg v(xcore.r1top) from=56u to=61u
+meas tran vcore_peak max v(vcore)
+if ref_final gt 0.05
+  let ref_error = abs(v(xcore.r1top) / ref_final - 1)
+  meas tran tlast when ref_error=0.01 cross=last
+end
+if tlast gt 0
+  let settle_us = (tlast - 11u) * 1e6
+  if settle_us lt 0
+    let settle_us = 0
+  end
+  echo "settle_us = $&settle_us"
+end
+if vcore_peak gt 0
+  echo "vcore_peak_v = $&vcore_peak"
 end
 
-* release and what follows it
+* release: single rising edge of sgood, vcore and reference after it
 meas tran trelease when v(sgood)=0.6 rise=1
-meas tran ref_release find v(xcore.r1top) at=$&trelease
-meas tran vcore_dip min v(vcore) from=$&trelease to=41u
-meas tran vcore_peak max v(vcore)
-let good = v(sgood) gt 0.6
-let points = length(good)
-let steps = good[1,points-1] - good[0,points-2]
-let releases = mean(steps gt 0) * (points - 1)
-let ref_error_release_pct = (ref_release / ref_final - 1) * 100
-let release_us = trelease * 1e6
-
-echo "settle_us = $&settle_us"
-echo "release_us = $&release_us"
-echo "releases = $&releases"
-echo "ref_error_release_pct = $&ref_error_release_pct"
-echo "vcore_peak_v = $&vcore_peak"
-echo "vcore_min_release_v = $&vcore_dip"
+if trelease gt 0
+  let releases = 1
+  let released = v(sgood) gt 0.6
+  let points = length(released)
+  let steps = released[1,points-1] - released[0,points-2]
+  let releases = mean(steps gt 0) * (points - 1)
+  echo "releases = $&releases"
+  let release_us = trelease * 1e6
+  echo "release_us = $&release_us"
+  meas tran vcore_min min v(vcore) from=$&trelease to=61u
+  if vcore_min gt 0
+    echo "vcore_min_release_v = $&vcore_min"
+  end
+  if ref_final gt 0.05
+    meas tran ref_release find v(xcore.r1top) at=$&trelease
+    if ref_release gt 0
+      let ref_error_release_pct = abs(ref_release / ref_final - 1) * 100
+      echo "ref_error_release_pct = $&ref_error_release_pct"
+    end
+  end
+end
+end
 .endc
 .end

@@ -1,81 +1,106 @@
-OttTileThermometer system bench: rail step from 2.0 V, one fast conversion at the corner
-.include ../cells/ott_top.spice
+OttTileThermometer system bench: 10 us rail ramp, power-up sequence, one fast conversion
+.include ../cells/ott_sensor.spice
 
-* rail, 2.0 V to the corner's rail in 0.5 us
-vrail rail 0 pwl(0 2.0 0.2u 2.0 0.7u {vdd})
+* rail, 0 V to the corner's rail in 10 us
+vrail rail 0 pwl(0 0 0.5u 0 10.5u {vdd})
 rrail rail vdda 1
-vvss vssa 0 0
 
-* bench reference
+* bench reference, valid before the rail passes 2 V
 vrefsrc refsrc 0 {vref}
 rref refsrc vref 1k
 
 * 10 MHz clock and digital inputs, 1.2 V drivers with 1 ns edges through 100 ohm
-vclk clksrc 0 pulse(0 1.2 20n 1n 1n 49n 100n)
+vclk clksrc 0 pulse(0 1.2 25n 1n 1n 49n 100n)
 rclk clksrc clk 100
-vrst rstsrc 0 pwl(0 0 50n 0 51n 1.2)
+vrst rstsrc 0 pwl(0 0 1u 0 1.001u 1.2)
 rrst rstsrc rst_n 100
-vstart startsrc 0 pwl(0 0 3.0u 0 3.001u 1.2)
+vstart startsrc 0 pwl(0 0 43u 0 43.001u 1.2)
 rstart startsrc start 100
-vrange range 0 0
+vrange rangesrc 0 0
+rrange rangesrc range 100
 
-* trim codes of the typical part
-vrt0 rtrim0 0 {rtrim_b0*1.2}
-vrt1 rtrim1 0 {rtrim_b1*1.2}
-vrt2 rtrim2 0 {rtrim_b2*1.2}
-vit0 itrim0 0 {itrim_b0*1.2}
-vit1 itrim1 0 {itrim_b1*1.2}
-vit2 itrim2 0 {itrim_b2*1.2}
-vit3 itrim3 0 {itrim_b3*1.2}
-.param rtrim_b0=1 rtrim_b1=1 rtrim_b2=0 itrim_b0=0 itrim_b1=0 itrim_b2=0 itrim_b3=1
+* typical trim codes
+vrt0 rtrim0 0 1.2
+vrt1 rtrim1 0 1.2
+vrt2 rtrim2 0 0
+vit0 itrim0 0 0
+vit1 itrim1 0 0
+vit2 itrim2 0 0
+vit3 itrim3 0 1.2
 
-xtop vdda vssa vref clk rst_n start range rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 count12 count13 count14
-+ done ready ott_top
+xsensor vdda 0 vref rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 ring_en gate clear
++ vcore sgood gclk ott_sensor
+
+* ott_counter and ott_control under Icarus
+* Inputs are loaded as the mapped cells load them (one flop clock or gate input, about 3 fF).
+* Outputs leave through cell-like edges and a 2 kohm drive into the wire.
+cload_clk clk 0 3f
+cload_rst rst_n 0 3f
+cload_sgood sgood 0 3f
+cload_start start 0 3f
+cload_range range 0 3f
+cload_gclk gclk 0 3f
+.model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p
+.model from_logic dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
+.model ott_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ott_logic.vvp"]
+ain [clk rst_n sgood start range gclk] [clk_d rst_n_d sgood_d start_d range_d gclk_d] to_logic
+alogic [clk_d rst_n_d sgood_d start_d range_d gclk_d]
++ [gate_d clear_d ring_en_d ready_d done_d
++  count14_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d
++  count6_d count5_d count4_d count3_d count2_d count1_d count0_d] ott_logic
+aout [gate_d clear_d ring_en_d ready_d done_d] [gate_drive clear_drive ring_en_drive ready done] from_logic
+rgate gate_drive gate 2k
+rclear clear_drive clear 2k
+rring_en ring_en_drive ring_en 2k
+acount [count14_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d
++  count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
++ [count14 count13 count12 count11 count10 count9 count8 count7
++  count6 count5 count4 count3 count2 count1 count0] from_logic
 
 * output loads, one standard-cell input each
-ccnt0 count0 0 5f
-ccnt1 count1 0 5f
-ccnt2 count2 0 5f
-ccnt3 count3 0 5f
-ccnt4 count4 0 5f
-ccnt5 count5 0 5f
-ccnt6 count6 0 5f
-ccnt7 count7 0 5f
-ccnt8 count8 0 5f
-ccnt9 count9 0 5f
-ccnt10 count10 0 5f
-ccnt11 count11 0 5f
-ccnt12 count12 0 5f
-ccnt13 count13 0 5f
-ccnt14 count14 0 5f
 cdone done 0 5f
 cready ready 0 5f
 
-.save v(start) v(done) v(ready) v(xtop.gate) v(xtop.osc) v(xtop.vcore) i(vrail)
+.control
+save v(vdda) v(vcore) v(sgood) v(ring_en) v(gate) v(start) v(ready) v(done) v(xsensor.osc)
++ v(xsensor.xcore.r1top) i(vrail)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14)
-+ @n.xtop.xldo.xmpass.nsg13_hv_pmos[ids]
-.control
-tran 0.1n 11u
+* The step is left free, so it grows while the ring is stopped and the ring's edges set it once it runs.
+tran 20n 51.5u
 
-* conversion timing
-meas tran tstart when v(start)=0.6 rise=1
-meas tran tdone when v(done)=0.6 rise=1
+* power-up sequence
+meas tran tsgood when v(sgood)=0.6 rise=1
+meas tran tring when v(ring_en)=0.6 rise=1
 meas tran tready when v(ready)=0.6 rise=1
-meas tran tgate0 when v(xtop.gate)=0.6 rise=1
-meas tran tgate1 when v(xtop.gate)=0.6 fall=1
+meas tran vcore_peak max v(vcore)
+let good = v(sgood) gt 0.6
+let points = length(good)
+let releases = mean(good[1,points-1] gt good[0,points-2]) * (points - 1)
 
-* oscillator frequency inside the gate, over 400 periods
-meas tran tosc0 when v(xtop.osc)=0.6 rise=20 td=$&tgate0
-meas tran tosc1 when v(xtop.osc)=0.6 rise=420 td=$&tgate0
+* ring start load step
+let ring_before = tring - 1u
+let ring_after = tring + 3u
+meas tran vcore_before avg v(vcore) from=$&ring_before to=$&tring
+meas tran vcore_low min v(vcore) from=$&tring to=$&ring_after
 
-* supply currents while the gate is open
-meas tran irail avg i(vrail) from=$&tgate0 to=$&tgate1
-meas tran ipass avg @n.xtop.xldo.xmpass.nsg13_hv_pmos[ids] from=$&tgate0 to=$&tgate1
-meas tran vcore_v avg v(xtop.vcore) from=$&tgate0 to=$&tgate1
+* conversion
+meas tran tstart when v(start)=0.6 rise=1
+meas tran tgate0 when v(gate)=0.6 rise=1
+meas tran tgate1 when v(gate)=0.6 fall=1
+meas tran tdone when v(done)=0.6 rise=1
+let osc_from = tgate0 + 0.5u
+meas tran tosc0 when v(xsensor.osc)=0.6 rise=1 td=$&osc_from
+meas tran tosc1 when v(xsensor.osc)=0.6 rise=201 td=$&osc_from
+meas tran rail_avg avg i(vrail) from=$&tgate0 to=$&tgate1
 
-* count bits after done
+* reference at ready and at the end of the first conversion, as the voltage across R1
+let ready_from = tready - 0.2u
+let end_from = tgate1 - 0.2u
+meas tran ref_ready avg v(xsensor.xcore.r1top) from=$&ready_from to=$&tready
+meas tran ref_end avg v(xsensor.xcore.r1top) from=$&end_from to=$&tgate1
+
+* count after done
 let tread = tdone + 100n
 let count = 0
 let weight = 1
@@ -86,24 +111,30 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 end
 
 * figures
-let freq = 400 / (tosc1 - tosc0)
-let expected = freq * 6.4u
-let count_error = abs(count - expected)
+let freq = 200 / (tosc1 - tosc0)
+let expected_count = freq * 6.4u
+let count_error = abs(count - expected_count)
 let done_us = (tdone - tstart) * 1e6
-let ready_us = tready * 1e6
-let gate_us = (tgate1 - tgate0) * 1e6
+let sgood_us = tsgood * 1e6
+let ring_en_cycles = (tring - tsgood) / 100n
+let ready_cycles = (tready - tsgood) / 100n
 let freq_mhz = freq / 1e6
-let idd_ua = -irail * 1e6
-let vcore_ua = abs(ipass) * 1e6
+let rail_ua = -rail_avg * 1e6
+let vcore_peak_v = vcore_peak
+let vcore_dip_v = vcore_before - vcore_low
+let ref_drift_pct = abs(ref_ready / ref_end - 1) * 100
 echo "count = $&count"
-echo "expected_count = $&expected"
+echo "expected_count = $&expected_count"
 echo "count_error = $&count_error"
 echo "done_us = $&done_us"
-echo "ready_us = $&ready_us"
-echo "gate_us = $&gate_us"
 echo "freq_mhz = $&freq_mhz"
-echo "idd_ua = $&idd_ua"
-echo "vcore_ua = $&vcore_ua"
-echo "vcore_v = $&vcore_v"
+echo "sgood_us = $&sgood_us"
+echo "ring_en_cycles = $&ring_en_cycles"
+echo "ready_cycles = $&ready_cycles"
+echo "releases = $&releases"
+echo "vcore_peak_v = $&vcore_peak_v"
+echo "vcore_dip_v = $&vcore_dip_v"
+echo "ref_drift_pct = $&ref_drift_pct"
+echo "rail_ua = $&rail_ua"
 .endc
 .end

@@ -1,6 +1,8 @@
 import pytest
 
-from ott_thermometer import TrimRecord, choose_itrim, choose_rtrim, fit_curvature, reading, worst
+from ott_thermometer import (TrimRecord, choose_itrim, choose_rtrim, fit_curvature, predict_f25, predict_ratios,
+                             reading, slope, worst)
+from ott_thermometer.trim import RTRIM_CURRENT, RTRIM_RATIO_STEP
 
 RECORD = TrimRecord(rtrim=3, itrim=8, f25=100e6, f85=80e6)
 
@@ -28,6 +30,53 @@ def test_itrim_from_unit_ratio():
     assert choose_itrim(80e6, 100e6) == 4
     assert choose_itrim(64e6, 100e6) == 9
     assert choose_itrim(100e6, 100e6) == 0
+
+
+def test_itrim_read_at_another_code():
+    # 110 MHz at 22 units is 5 MHz a unit, so 100 MHz wants 20 units
+    assert choose_itrim(110e6, 100e6, at_code=6) == 4
+    # 75 MHz at 24 units wants 32 units
+    assert choose_itrim(75e6, 100e6, at_code=8) == 15
+    assert choose_itrim(120e6, 100e6, at_code=8) == 4
+
+
+def test_itrim_bad_code_fails():
+    with pytest.raises(ValueError):
+        choose_itrim(100e6, 100e6, at_code=16)
+    with pytest.raises(ValueError):
+        choose_itrim(100e6, 100e6, at_code=None)
+
+
+def test_predicted_ratios_step_with_code():
+    ratios = predict_ratios(0.70, 4)
+    assert sorted(ratios) == list(range(8))
+    assert ratios[4] == pytest.approx(0.70)
+    assert ratios[7] - ratios[4] == pytest.approx(3 * RTRIM_RATIO_STEP)
+    assert ratios[0] < ratios[4] < ratios[7]
+
+
+def test_rtrim_from_one_pair():
+    # two steps short of the target moves two codes up, and the sign matters
+    assert choose_rtrim(predict_ratios(0.70 - 2 * RTRIM_RATIO_STEP, 4), 0.70) == 6
+    assert choose_rtrim(predict_ratios(0.70 + 2 * RTRIM_RATIO_STEP, 4), 0.70) == 2
+
+
+def test_predicted_f25_follows_the_current_table():
+    assert predict_f25(100e6, 4, 4) == pytest.approx(100e6)
+    assert predict_f25(100e6, 4, 0) == pytest.approx(100e6 * RTRIM_CURRENT[0] / RTRIM_CURRENT[4])
+    assert predict_f25(100e6, 0, 4) == pytest.approx(100e6 * RTRIM_CURRENT[4] / RTRIM_CURRENT[0])
+    assert predict_f25(100e6, 4, 0) < 100e6 < predict_f25(100e6, 4, 7)
+
+
+def test_prediction_bad_input_fails():
+    with pytest.raises(ValueError):
+        predict_ratios(None, 4)
+    with pytest.raises(ValueError):
+        predict_ratios(0.7, 8)
+    with pytest.raises(ValueError):
+        predict_f25(-1.0, 4, 4)
+    with pytest.raises(ValueError):
+        predict_f25(100e6, 4, True)
 
 
 def test_itrim_clamps_to_code_range():
@@ -67,3 +116,20 @@ def test_worst_bad_input_fails():
         worst([])
     with pytest.raises(ValueError):
         worst([1.0, None])
+
+
+def test_slope_known_answers():
+    # f = 200e6 - 1e6 T + 2e3 T^2 has df/dT = -1e6 + 4e3 T, so -560 kHz/C at 110 C
+    points = [(t, 200e6 - 1e6 * t + 2e3 * t * t) for t in (55.0, 85.0, 110.0)]
+    assert slope(points, 110.0) == pytest.approx(-560e3, rel=1e-9)
+    assert slope(list(reversed(points)), 110.0) == pytest.approx(-560e3, rel=1e-9)
+    assert slope(points, 55.0) == pytest.approx(-780e3, rel=1e-9)
+
+
+def test_slope_bad_input_fails():
+    with pytest.raises(ValueError):
+        slope([(55.0, 1e8), (85.0, 9e7)], 110.0)
+    with pytest.raises(ValueError):
+        slope([(55.0, 1e8), (55.0, 9e7), (110.0, 8e7)], 110.0)
+    with pytest.raises(ValueError):
+        slope([(55.0, 1e8), (85.0, None), (110.0, 8e7)], 110.0)

@@ -1,0 +1,19 @@
+# Logic netlists from rtl/*.sv, and the Icarus view of the mapped logic
+SYNTH_SCRIPT := flow/synth.tcl
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+IVERILOG ?= iverilog
+
+logic: build/logic/ott_logic.vvp
+
+# A write_spice jumper would be an ideal source, so a netlist with one is refused.
+build/logic/%.spice: rtl/%.sv $(SYNTH_SCRIPT)
+	@mkdir -p $(@D)
+	PDK_ROOT=$(PDK_ROOT) MODULE=$* OUTPUT=$@ yosys -q -l build/logic/$*.log -c $(SYNTH_SCRIPT)
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -qi '^v' $@ || { echo "$@: jumper source in the netlist"; rm -f $@; exit 1; }
+
+build/logic/%.v: build/logic/%.spice ;
+
+# ott_counter and ott_control as mapped gates, for d_cosim in the system bench
+build/logic/ott_logic.vvp: benches/ott_logic.sv build/logic/ott_counter.v build/logic/ott_control.v
+	$(IVERILOG) -g2012 -o $@ $^ $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
