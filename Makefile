@@ -35,13 +35,14 @@ signoff: all
 
 # One fast conversion at typical, read as a temperature
 convert: all
-	signoff sim signoff/ott.toml system --corner typical | tee build/convert.log
-	$(PYTHON) -m ott_thermometer.read build/convert.log
+	signoff sim signoff/ott.toml system --corner typical
+	$(PYTHON) -m ott_thermometer.read build/signoff/ott.sim.system/spec/system/typical/run.log
 
 # Shared curvature k, fitted on the typical corner
 curvature: all
-	signoff sim signoff/ott.toml trim --corner typical | tee build/curvature.log
-	$(PYTHON) -m ott_thermometer.write_curvature build/curvature.log ott_thermometer/curvature.py
+	signoff sim signoff/ott.toml trim --corner typical --samples 0
+	$(PYTHON) -m ott_thermometer.write_curvature build/signoff/ott.sim.trim/spec/trim/typical/command.log \
+		ott_thermometer/curvature.py
 
 clean:
 	rm -rf build

@@ -3,8 +3,8 @@ OttTileThermometer start-up: 10 us rail ramp and 50 us settle with the ring stop
 
 * rail and reference
 vrail rail 0 pwl(0 0 1u 0 11u {vdd})
-rrail rail vdda 10
-crail vdda 0 100p
+rrail rail vdda 100
+crail vdda 0 1n
 vrefsrc refsrc 0 {vref}
 rref refsrc vref 1k
 cref vref 0 2p
@@ -31,7 +31,7 @@ ren ensrc ring_en 1k
 xbias vdda 0 nbias ott_bias
 xldo vdda 0 vref nbias vcore ott_ldo
 xgood vdda 0 vref nbias good ott_supply_good
-xshift vdda vcore 0 good sgood ott_level_shifter
+xshift vdda vcore 0 vref nbias good sgood ott_level_shifter
 xcore vcore 0 ring_en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
 
 * loads: the synchroniser input on sgood and the gate-sync clock pin on osc
@@ -41,8 +41,10 @@ xosc_load osc 0 cparasitic C=8f
 
 .save v(vdda) v(vcore) v(sgood) v(xcore.r1top)
 .control
-* The print step leaves the step free once the ramp is over.
-tran 0.5u 61u
+* Keep the largest step at 25 ns. The supply-good trip and the release switch in a few
+* ns near the end of the ramp, and from 0.1 us steps ngspice cut the step to nothing
+* there on about one run in six. The stopped ring keeps the 2400 points cheap.
+tran 0.5u 61u 0 25n
 
 * Every figure comes from a measure of this run: a sentinel shows a failed one.
 * A run that stopped early prints nothing.

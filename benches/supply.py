@@ -1,9 +1,8 @@
 """Supply bench: rail current while converting, with the logic as the kit cells' transistors.
 
-Two transistor runs side by side. The first has the analog macro, ott_gate_sync and ott_counter, with the
-bench holding ring_en, clear and gate as ott_control does. The second has ott_control alone on a vcore source,
-from reset through one fast conversion. The regulator passes the control's vcore current from the rail, so
-the two currents add.
+The counter and the control logic run on a stiff 1.2 V vcore with a short largest step, because ngspice stops
+with 'timestep too small' on the kit's flops when the step is left to grow or the supply has a series impedance. The regulator passes their vcore current from the
+rail, so it is added to the rail current of the analog run.
 """
 
 import os
@@ -18,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COUNT_BITS = " ".join(f"count{bit}" for bit in range(15))
 
 ANALOG = """\
-* supply run 1: analog macro, ott_gate_sync and ott_counter
+* supply run 1: analog macro and ott_gate_sync, regulator from the rail
 .include {header}
 .include {netlist}
 .include {root}/cells/ott_sensor.spice
@@ -27,60 +26,89 @@ vrail rail 0 pwl(0 0 0.5u 0 10.5u {{vdd}})
 rrail rail vdda 1
 vrefsrc refsrc 0 {{vref}}
 rref refsrc vref 1k
-
-* typical trim codes
-vrt0 rtrim0 0 1.2
-vrt1 rtrim1 0 1.2
-vrt2 rtrim2 0 0
-vit0 itrim0 0 0
-vit1 itrim1 0 0
-vit2 itrim2 0 0
-vit3 itrim3 0 1.2
-
-* ring_en, clear and gate as ott_control drives them, shortened waits
-* The ring starts once the reference has settled, the clear falls with the gate as the accepting edge
-* leaves it, and the gate stays open 1 us, so the counter's current is read without a whole conversion.
-vring ringsrc 0 pwl(0 0 20u 0 20.0002u 1.2)
-rring ringsrc ring_en 2k
-vclear clearsrc 0 pwl(0 1.2 21.5u 1.2 21.5002u 0)
-rclear clearsrc clear 2k
-vgate gatesrc 0 pwl(0 0 21.5u 0 21.5002u 1.2 22.5u 1.2 22.5002u 0)
-rgate gatesrc gate 2k
-
+{trim}
+{drive}
 xsensor vdda 0 vref rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 ring_en gate clear
 + vcore sgood gclk ott_sensor
-xcounter gclk clear {count_bits} vcore 0 ott_counter
+
+* counter's first clock pin and the wire to it
+cload_gclk gclk 0 5f
 cload_sgood sgood 0 3f
 
 .control
-save v(gclk) v(sgood) i(vrail) {count_saves}
-tran 50n 22.9u
-meas tran rail_avg avg i(vrail) from=21.5u to=22.5u
+save v(gclk) i(vrail)
+tran 50n {stop}
+meas tran rail_avg avg i(vrail) from={gate_open} to={gate_close}
+let analog_ua = -rail_avg * 1e6
+echo "analog_ua = $&analog_ua"
+.endc
+.end
+"""
+
+COUNTER = """\
+* supply run 2: core, ott_gate_sync and ott_counter on a stiff 1.2 V vcore
+.include {header}
+.include {netlist}
+.include {root}/cells/ott_core.spice
+
+vcore_src vcore 0 1.2
+vcounter_src vcounter 0 1.2
+{trim}
+{drive}
+xcore vcore 0 ring_en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
+xgate_sync osc gate clear gclk vcore 0 ott_gate_sync
+xcounter gclk clear {count_bits} vcounter 0 ott_counter
+cwire_osc osc 0 10f
+
+.control
+save v(gclk) i(vcounter_src) {count_saves}
+tran 50n {stop} 0 0.25n
+meas tran counter_avg avg i(vcounter_src) from={gate_open} to={gate_close}
 let clock = v(gclk) gt 0.6
 let points = length(clock)
 let gated_edges = mean(clock[1,points-1] gt clock[0,points-2]) * (points - 1)
 let count = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  meas tran level find v(count$bit) at=22.85u
+  meas tran level find v(count$bit) at={read}
   let count = count + weight * (level gt 0.6)
   let weight = 2 * weight
 end
-let analog_ua = -rail_avg * 1e6
-echo "analog_ua = $&analog_ua"
+let counter_ua = -counter_avg * 1e6
+echo "counter_ua = $&counter_ua"
 echo "gated_edges = $&gated_edges"
 echo "count = $&count"
 .endc
 .end
 """
 
+TRIM = """
+* trim record of the typical part (rtrim 4, itrim 6)
+vrt0 rtrim0 0 0
+vrt1 rtrim1 0 0
+vrt2 rtrim2 0 1.2
+vit0 itrim0 0 0
+vit1 itrim1 0 1.2
+vit2 itrim2 0 1.2
+vit3 itrim3 0 0
+"""
+
+# ring_en, clear and gate as ott_control drives them, with shortened waits
+DRIVE = """
+vring ringsrc 0 pwl(0 0 {ring_on} 0 {ring_on_edge} 1.2)
+rring ringsrc ring_en 2k
+vclear clearsrc 0 pwl(0 1.2 {gate_open} 1.2 {gate_open_edge} 0)
+rclear clearsrc clear 2k
+vgate gatesrc 0 pwl(0 0 {gate_open} 0 {gate_open_edge} 1.2 {gate_close} 1.2 {gate_close_edge} 0)
+rgate gatesrc gate 2k
+"""
+
 CONTROL = """\
-* supply run 2: ott_control alone on vcore
+* supply run 3: ott_control alone on a stiff 1.2 V vcore
 .include {header}
 .include {netlist}
 
-vcore_src coresrc 0 1.2
-rcore coresrc vcore 1
+vcore_src vcore 0 1.2
 
 vclk clksrc 0 pulse(0 1.2 25n 1n 1n 49n 100n)
 rclk clksrc clk 100
@@ -104,7 +132,7 @@ cdone done 0 5f
 
 .control
 save v(gate) v(ready) v(done) v(ring_en) i(vcore_src)
-tran 50n 42u
+tran 50n 42u 0 3n
 meas tran tring when v(ring_en)=0.6 rise=1
 meas tran tready when v(ready)=0.6 rise=1
 meas tran tgate0 when v(gate)=0.6 rise=1
@@ -128,42 +156,63 @@ echo "control_ready_us = $&control_ready_us"
 """
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    fields = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                  count_bits=COUNT_BITS, count_saves=" ".join(f"v({bit})" for bit in COUNT_BITS.split()))
-    runs = {"analog": ANALOG, "control": CONTROL}
+def timeline(ring_on, gate_open, gate_close):
+    edge = 0.2e-9
+    times = dict(ring_on=ring_on, ring_on_edge=ring_on + edge, gate_open=gate_open, gate_open_edge=gate_open + edge,
+                 gate_close=gate_close, gate_close_edge=gate_close + edge, read=gate_close + 0.3e-6,
+                 stop=gate_close + 0.4e-6)
+    return {name: f"{value * 1e6:.4f}u" for name, value in times.items()}
 
+
+def run_all(folder, decks):
     jobs = {}
-    for name, template in runs.items():
-        deck = folder / f"{name}.sp"
-        deck.write_text(template.format(**fields))
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
         log = open(folder / f"{name}.log", "w")
-        jobs[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+        jobs[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT), log)
-
     texts = {}
     for name, (process, log) in jobs.items():
         process.wait()
         log.close()
         texts[name] = (folder / f"{name}.log").read_text()
-        bad = [line for line in texts[name].splitlines() if line.lower().startswith(("error", "fatal"))]
+        bad = [line for line in texts[name].splitlines()
+               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+               or "aborted" in line.lower()]
         if process.returncode != 0 or bad:
             sys.exit(f"supply run {name} failed: {bad[:3] or process.returncode}")
+    return {name: parse(text) for name, text in texts.items()}
 
-    analog_ua, gated_edges, count = need(parse(texts["analog"]), "analog_ua", "gated_edges", "count")
-    control = parse(texts["control"])
-    control_ua, = need(control, "control_ua")
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    common = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                  count_bits=COUNT_BITS, count_saves=" ".join(f"v({bit})" for bit in COUNT_BITS.split()))
+
+    # the rail run waits for the ramp and the reference, the stiff-vcore runs need not
+    decks = {}
+    for name, template, times in (("analog", ANALOG, timeline(20e-6, 21.5e-6, 22.5e-6)),
+                                  ("counter", COUNTER, timeline(1e-6, 1.5e-6, 2.5e-6))):
+        fields = dict(common, **times)
+        fields.update(trim=TRIM, drive=DRIVE.format(**times))
+        decks[name] = template.format(**fields)
+    decks["control"] = CONTROL.format(**common)
+    figures = run_all(folder, decks)
+
+    analog_ua, = need(figures["analog"], "analog_ua")
+    counter_ua, gated_edges, count = need(figures["counter"], "counter_ua", "gated_edges", "count")
+    control_ua, = need(figures["control"], "control_ua")
     if gated_edges < 20:
         sys.exit(f"the clock gate passed only {gated_edges:.0f} edges, so the counter did not run")
 
     print(f"analog_ua = {analog_ua:.3f}")
+    print(f"counter_ua = {counter_ua:.3f}")
     for name in ("control_ua", "control_idle_ua", "control_done_us", "control_ring_en_us", "control_ready_us"):
-        print(f"{name} = {need(control, name)[0]:.4g}")
+        print(f"{name} = {need(figures['control'], name)[0]:.4g}")
     print(f"gated_edges = {gated_edges:.0f}")
     print(f"count = {count:.0f}")
     print(f"counter_error = {abs(count - gated_edges):.0f}")
-    print(f"idd_ua = {analog_ua + control_ua:.3f}")
+    print(f"idd_ua = {analog_ua + counter_ua + control_ua:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,51 +1,72 @@
 OttTileThermometer supply-good thresholds on a slow rail ramp
 
 * rail up, hold, down
-vrail rail_source 0 pwl(0 0 150u 3.6 250u 3.6 400u 0)
+vrail rail_source 0 pwl(0 0 150u {vdd} 250u {vdd} 400u 0)
 rrail rail_source vdda 100
+crail vdda 0 1n
 vvref vref_source 0 {vref}
 rvref vref_source vref 10k
 
-* core supply
-* vcore follows the rail to 1.2 V, then dips to 0.5 V and recovers while the rail is high,
-* which crosses both level shifter thresholds with good asserted.
+* vcore follows the rail to 1.2 V, then dips to 0.5 V and recovers with good asserted
 vcore_source core_source 0 pwl(0 0 50u 1.2 150u 1.2 200u 0.5 250u 1.2 366.7u 1.2 400u 0)
 rcore core_source vcore 100
 
-* cells
+* cells, the comparator and shifter on their own meter
+vmeter vdda vdda_sense 0
 xbias vdda 0 nbias ott_bias
-xgood vdda 0 vref nbias good ott_supply_good
-xshift vdda vcore 0 good sgood ott_level_shifter
+xgood vdda_sense 0 vref nbias good ott_supply_good
+xshift vdda_sense vcore 0 vref nbias good sgood ott_level_shifter
 
-* standard-cell load
+* synchroniser input and wire
 xload sgood_n sgood vcore 0 sg13g2_inv_1
-xwire sgood 0 cparasitic C=2f
+xwire sgood 0 cparasitic C=10f
 
 .control
-set noaskquit
-save v(vdda) v(vcore) v(good) v(sgood) i(vrail) i(vcore_source)
-tran 100n 400u
-let good_level = v(good) - 0.5*v(vdda)
+save v(vdda) v(vcore) v(good) v(sgood) i(vrail) i(vmeter) i(vcore_source)
+tran 100n 400u 0 0.5u
+let rise_v = -1
+let fall_v = -1
+let vcore_on_v = -1
+let vcore_off_v = -1
+let rail_ua = 1
+let sense_ua = 1
+* A logic high is taken 0.2 V above half the rail: below a 0.3 V rail no gate holds a
+* level, and the leakage divide there would read as an edge.
+let good_level = v(good) - 0.5*v(vdda) - 0.2
 let sgood_level = v(sgood) - 0.5*v(vcore)
-meas tran rise_v find v(vdda) when good_level=0 rise=last
+meas tran rise_v find v(vdda) when good_level=0 rise=1
 meas tran fall_v find v(vdda) when good_level=0 fall=last
-meas tran release_v find v(vdda) when sgood_level=0 rise=1 td=100u
 meas tran vcore_off_v find v(vcore) when sgood_level=0 fall=1 td=160u
-meas tran vcore_on_v find v(vcore) when sgood_level=0 rise=1 td=160u
-meas tran rail_ua avg i(vrail) from=140u to=150u
-meas tran core_ua avg i(vcore_source) from=140u to=150u
-if length(rise_v) > 0 & length(fall_v) > 0
+meas tran vcore_on_v find v(vcore) when sgood_level=0 rise=1 td=200u
+meas tran rail_ua avg i(vrail) from=240u to=250u
+meas tran sense_ua avg i(vmeter) from=240u to=250u
+if rise_v gt 0
+  echo "rise_v = $&rise_v"
+end
+if fall_v gt 0
+  echo "fall_v = $&fall_v"
+end
+if rise_v gt 0 & fall_v gt 0
   let hysteresis_v = rise_v - fall_v
-  print rise_v fall_v hysteresis_v
+  echo "hysteresis_v = $&hysteresis_v"
 end
-if length(vcore_off_v) > 0 & length(vcore_on_v) > 0
-  let vcore_hysteresis_v = vcore_on_v - vcore_off_v
-  print vcore_on_v vcore_off_v vcore_hysteresis_v
+if vcore_on_v gt 0
+  echo "release_vcore_v = $&vcore_on_v"
 end
-if length(rail_ua) > 0 & length(core_ua) > 0
+if vcore_off_v gt 0
+  echo "reset_vcore_v = $&vcore_off_v"
+end
+if vcore_on_v gt 0 & vcore_off_v gt 0
+  let shifter_hysteresis_v = vcore_on_v - vcore_off_v
+  echo "shifter_hysteresis_v = $&shifter_hysteresis_v"
+end
+if rail_ua lt 0
   let idd_rail_ua = -1e6*rail_ua
-  let idd_core_ua = -1e6*core_ua
-  print idd_rail_ua idd_core_ua
+  echo "idd_rail_ua = $&idd_rail_ua"
+end
+if sense_ua gt 0
+  let idd_good_ua = 1e6*sense_ua
+  echo "idd_good_ua = $&idd_good_ua"
 end
 .endc
 

@@ -14,19 +14,17 @@ vclk clksrc 0 pulse(0 1.2 25n 1n 1n 49n 100n)
 rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 1u 0 1.001u 1.2)
 rrst rstsrc rst_n 100
-vstart startsrc 0 pwl(0 0 43u 0 43.001u 1.2)
-rstart startsrc start 100
 vrange rangesrc 0 0
 rrange rangesrc range 100
 
-* typical trim codes
-vrt0 rtrim0 0 1.2
-vrt1 rtrim1 0 1.2
-vrt2 rtrim2 0 0
+* trim record of the typical part (rtrim 4, itrim 6)
+vrt0 rtrim0 0 0
+vrt1 rtrim1 0 0
+vrt2 rtrim2 0 1.2
 vit0 itrim0 0 0
-vit1 itrim1 0 0
-vit2 itrim2 0 0
-vit3 itrim3 0 1.2
+vit1 itrim1 0 1.2
+vit2 itrim2 0 1.2
+vit3 itrim3 0 0
 
 xsensor vdda 0 vref rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 ring_en gate clear
 + vcore sgood gclk ott_sensor
@@ -49,6 +47,12 @@ alogic [clk_d rst_n_d sgood_d start_d range_d gclk_d]
 +  count14_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d
 +  count6_d count5_d count4_d count3_d count2_d count1_d count0_d] ott_logic
 aout [gate_d clear_d ring_en_d ready_d done_d] [gate_drive clear_drive ring_en_drive ready done] from_logic
+
+* firmware: a fast conversion starts 300 ns after ready is seen
+.model firmware_delay d_buffer rise_delay=300n fall_delay=1n
+afirmware ready_d start_firmware_d firmware_delay
+afirmware_out [start_firmware_d] [start_drive] from_logic
+rstart start_drive start 100
 rgate gate_drive gate 2k
 rclear clear_drive clear 2k
 rring_en ring_en_drive ring_en 2k
@@ -67,7 +71,7 @@ save v(vdda) v(vcore) v(sgood) v(ring_en) v(gate) v(start) v(ready) v(done) v(xs
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14)
 * The step is left free, so it grows while the ring is stopped and the ring's edges set it once it runs.
-tran 20n 51.5u
+tran 20n 49.7u
 
 * power-up sequence
 meas tran tsgood when v(sgood)=0.6 rise=1

@@ -23,13 +23,13 @@ FAST_GATE_S = 6.4e-6
 BIT_HIGH = 1.2
 
 # Reading window timing. The ring starts at ENABLE_S and the regulator takes about
-# 1.2 us to recover from that load step to within 1 mV, so the first window opens late.
+# 1.2 us to recover from that load step to within 1 mV, so the window opens late.
+# Each rail gets its own deck because a 0.6 V rail step in 0.1 us inside a running
+# deck took vcore to 0.87 V and 1.59 V, far longer to recover than the ring's start.
 ENABLE_S = 20e-9
-FIRST_WINDOW_S = 1.35e-6
-WINDOW_CYCLES = 16
-WINDOW_S = 0.2e-6
-RAIL_RAMP_S = 0.1e-6
-RAIL_SETTLE_S = 0.5e-6
+WINDOW_START_S = 1.35e-6
+WINDOW_CYCLES = 10
+WINDOW_S = 0.25e-6
 MAX_STEP_S = 0.25e-9
 THRESHOLD_V = 0.6
 
@@ -47,27 +47,13 @@ def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def windows_for(rails):
-    """Start time of each reading window, and the rail waveform that leads to it."""
-    starts = [FIRST_WINDOW_S]
-    points = [(0.0, rails[0])]
-    t = FIRST_WINDOW_S + WINDOW_S
-    for previous, rail in zip(rails, rails[1:]):
-        points += [(t, previous), (t + RAIL_RAMP_S, rail)]
-        t += RAIL_RAMP_S + RAIL_SETTLE_S
-        starts.append(t)
-        t += WINDOW_S
-    return starts, points, t
-
-
-def deck(name, temperature, rtrim, itrim, rails):
+def deck(name, temperature, rtrim, itrim, rail):
     header, netlist, vref = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_VREF")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     stdcells = Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    starts, rail_points, stop = windows_for(rails)
-    rail = " ".join(f"{t:.4g} {v}" for t, v in rail_points)
+    start, stop = WINDOW_START_S, WINDOW_START_S + WINDOW_S
     lines = [
-        f"OttTileThermometer trim reading at {temperature:g} C, rtrim {rtrim}, itrim {itrim}",
+        f"OttTileThermometer trim reading at {temperature:g} C and {rail:g} V, rtrim {rtrim}, itrim {itrim}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells/ott_core.spice'}",
@@ -75,7 +61,7 @@ def deck(name, temperature, rtrim, itrim, rails):
         f".temp {temperature:g}",
         "",
         "* rail and reference",
-        f"vrail rail_source 0 pwl({rail})",
+        f"vrail rail_source 0 {rail:g}",
         "rrail rail_source vdda 10",
         f"vvref vref_source 0 {vref}",
         "rvref vref_source vref 10k",
@@ -110,23 +96,24 @@ def deck(name, temperature, rtrim, itrim, rails):
         "save v(osc) v(vcore)",
         f"tran 1n {stop:.4g} 0 {MAX_STEP_S:.4g}",
     ]
-    for index, start in enumerate(starts):
-        lines += [
-            f"meas tran first{index} when v(osc)={THRESHOLD_V} rise=1 td={start:.4g}",
-            f"meas tran last{index} when v(osc)={THRESHOLD_V} rise={WINDOW_CYCLES + 1} td={start:.4g}",
-            f"let window{index}_hz = {WINDOW_CYCLES}/(last{index} - first{index})",
-            f"meas tran window{index}_vcore avg v(vcore) from={start:.4g} to={start + WINDOW_S:.4g}",
-            f"print window{index}_hz",
-        ]
-    lines += [".endc", ".end", ""]
+    lines += [
+        f"meas tran first when v(osc)={THRESHOLD_V} rise=1 td={start:.4g}",
+        f"meas tran last when v(osc)={THRESHOLD_V} rise={WINDOW_CYCLES + 1} td={start:.4g}",
+        f"let window_hz = {WINDOW_CYCLES}/(last - first)",
+        f"meas tran window_vcore avg v(vcore) from={start:.4g} to={stop:.4g}",
+        "print window_hz",
+        ".endc",
+        ".end",
+        "",
+    ]
     path = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
     path.write_text("\n".join(lines))
-    return path, len(starts)
+    return path
 
 
-def simulate(name, temperature, rtrim, itrim, rails):
-    """Frequencies of one deck's windows, in rail order, and the CPU seconds it took."""
-    path, count = deck(name, temperature, rtrim, itrim, rails)
+def simulate(name, temperature, rtrim, itrim, rail):
+    """Frequency of one reading, and the CPU seconds it took."""
+    path = deck(name, temperature, rtrim, itrim, rail)
     log = path.with_suffix(".log")
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
@@ -136,16 +123,11 @@ def simulate(name, temperature, rtrim, itrim, rails):
     text = log.read_text()
     if process.returncode != 0 or FAILURE.search(text):
         raise RuntimeError(f"{name}: ngspice failed (exit {process.returncode}), see {log}")
-    found = {}
-    for match in re.finditer(r"^window(\d+)_hz\s*=\s*(\S+)", text, re.MULTILINE):
-        found[int(match[1])] = float(match[2])
-    frequencies = []
-    for index in range(count):
-        f = found.get(index)
-        if f is None or not (1e6 < f < 1e9):
-            raise RuntimeError(f"{name}: window {index} gave no frequency, see {log}")
-        frequencies.append(f)
-    return frequencies, usage.ru_utime + usage.ru_stime
+    match = re.search(r"^window_hz\s*=\s*(\S+)", text, re.MULTILINE)
+    f = float(match[1]) if match else None
+    if f is None or not 1e6 < f < 1e9:
+        raise RuntimeError(f"{name}: no frequency was read, see {log}")
+    return f, usage.ru_utime + usage.ru_stime
 
 
 class Bench:
@@ -153,17 +135,17 @@ class Bench:
         self.cpu = []
 
     def run(self, jobs):
-        """Simulate up to two decks at once; jobs are (name, temperature, rtrim, itrim, rails)."""
+        """Simulate up to two decks at once; jobs are (name, temperature, rtrim, itrim, rail)."""
         results, errors = {}, []
 
         def one(job):
             try:
-                frequencies, seconds = simulate(*job)
+                f, seconds = simulate(*job)
             except Exception as error:
                 errors.append(str(error))
                 return
-            results[job[0]] = frequencies
-            self.cpu.append((job[0], len(frequencies), seconds))
+            results[job[0]] = f
+            self.cpu.append((job[0], seconds))
 
         for start in range(0, len(jobs), 2):
             threads = [threading.Thread(target=one, args=(job,)) for job in jobs[start:start + 2]]
@@ -176,72 +158,68 @@ class Bench:
         return [results[job[0]] for job in jobs]
 
 
+def label(temperature, rail):
+    return f"{temperature:g}C_{rail:g}V".replace("-", "m").replace(".", "p")
+
+
 def main():
     mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     bench = Bench()
 
     # first pair at the probe codes
-    (f25,), (f85,) = bench.run([("probe_25", 25.0, PROBE_RTRIM, PROBE_ITRIM, [TRIM_RAIL]),
-                                ("probe_85", 85.0, PROBE_RTRIM, PROBE_ITRIM, [TRIM_RAIL])])
+    f25, f85 = bench.run([("probe_25", 25.0, PROBE_RTRIM, PROBE_ITRIM, TRIM_RAIL),
+                          ("probe_85", 85.0, PROBE_RTRIM, PROBE_ITRIM, TRIM_RAIL)])
     print(f"probe: rtrim {PROBE_RTRIM} itrim {PROBE_ITRIM}, f25 {f25:.6e} Hz, f85 {f85:.6e} Hz")
 
     # codes, then the record at those codes
     rtrim = choose_rtrim(predict_ratios(f85 / f25, PROBE_RTRIM), DESIGN_RATIO)
     itrim = choose_itrim(predict_f25(f25, PROBE_RTRIM, rtrim), TARGET_HZ, at_code=PROBE_ITRIM)
     if (rtrim, itrim) != (PROBE_RTRIM, PROBE_ITRIM):
-        (f25,), (f85,) = bench.run([("record_25", 25.0, rtrim, itrim, [TRIM_RAIL]),
-                                    ("record_85", 85.0, rtrim, itrim, [TRIM_RAIL])])
+        f25, f85 = bench.run([("record_25", 25.0, rtrim, itrim, TRIM_RAIL),
+                              ("record_85", 85.0, rtrim, itrim, TRIM_RAIL)])
     record = TrimRecord(rtrim=rtrim, itrim=itrim, f25=f25, f85=f85)
 
-    # checks, with the supply windows at both ends
-    jobs = []
-    for temperature in CHECK_TEMPERATURES:
-        rails = [TRIM_RAIL]
-        if temperature in SUPPLY_TEMPERATURES and not mismatch:
-            rails += list(SUPPLY_RAILS)
-        jobs.append((f"check_{temperature:g}".replace("-", "m"), temperature, rtrim, itrim, rails))
-    checks = dict(zip(CHECK_TEMPERATURES, bench.run(jobs)))
+    # checks at the trim rail, then both rail ends at both temperature ends
+    conditions = [(temperature, TRIM_RAIL) for temperature in CHECK_TEMPERATURES]
+    if not mismatch:
+        conditions += [(temperature, rail) for temperature in SUPPLY_TEMPERATURES for rail in SUPPLY_RAILS]
+    jobs = [(f"check_{label(*condition)}", *condition[:1], rtrim, itrim, condition[1]) for condition in conditions]
+    readings = dict(zip(conditions, bench.run(jobs)))
+    checks = {temperature: readings[temperature, TRIM_RAIL] for temperature in CHECK_TEMPERATURES}
 
     # figures
-    try:
-        from ott_thermometer import curvature
-    except ImportError:
-        curvature = None
-    points = [(temperature, frequencies[0]) for temperature, frequencies in checks.items()]
-    slope_110 = -slope([(55.0, checks[55.0][0]), (85.0, f85), (110.0, checks[110.0][0])], 110.0)
+    slope_110 = -slope([(55.0, checks[55.0]), (85.0, f85), (110.0, checks[110.0])], 110.0)
     if slope_110 <= 0:
         raise RuntimeError(f"frequency does not fall with temperature at 110 C ({slope_110:.4g} Hz/C)")
-
     print(f"rtrim = {rtrim}")
     print(f"itrim = {itrim}")
     print(f"f25_hz = {f25:.9e}")
     print(f"f85_hz = {f85:.9e}")
-    print(f"fitted_k = {fit_curvature(points, record):.6f}")
+    print(f"fitted_k = {fit_curvature(list(checks.items()), record):.6f}")
     print(f"slope_110_khz_per_c = {slope_110 / 1e3:.2f}")
     print(f"fast_step_c = {1 / (FAST_GATE_S * slope_110):.4f}")
-    for temperature, frequencies in checks.items():
-        print(f"f_{temperature:g}_hz = {frequencies[0]:.9e}".replace("-", "m"))
+    for (temperature, rail), f in readings.items():
+        print(f"f_{label(temperature, rail)}_hz = {f:.9e}")
+    for name, seconds in sorted(bench.cpu):
+        print(f"cpu {name}: {seconds:.1f} s")
+    print(f"cpu total: {sum(seconds for _, seconds in bench.cpu):.1f} s in {len(bench.cpu)} readings")
 
-    for name, windows, seconds in sorted(bench.cpu):
-        print(f"cpu {name}: {windows} reading(s), {seconds:.1f} s")
-    print(f"cpu total: {sum(seconds for _, _, seconds in bench.cpu):.1f} s, "
-          f"{sum(windows for _, windows, _ in bench.cpu)} readings")
-
-    if curvature is None:
+    try:
+        from ott_thermometer import curvature
+    except ImportError:
         raise SystemExit("trim: ott_thermometer/curvature.py is missing, so no error is printed; "
-                         "run make curvature")
-    errors = {temperature: reading(frequencies[0], record, curvature.K) - temperature
-              for temperature, frequencies in checks.items()}
+                         "run make curvature") from None
+    errors = {temperature: reading(f, record, curvature.K) - temperature for temperature, f in checks.items()}
     for temperature, error in errors.items():
-        print(f"error_{temperature:g}_c = {error:.4f}".replace("-", "m"))
+        print(f"error_{temperature:g}_c".replace("-", "m") + f" = {error:.4f}")
     print(f"error_c = {abs(worst(list(errors.values()))):.4f}")
 
     if not mismatch:
-        shifts = [reading(checks[temperature][2], record, curvature.K)
-                  - reading(checks[temperature][1], record, curvature.K)
+        shifts = [reading(readings[temperature, SUPPLY_RAILS[1]], record, curvature.K)
+                  - reading(readings[temperature, SUPPLY_RAILS[0]], record, curvature.K)
                   for temperature in SUPPLY_TEMPERATURES]
         for temperature, shift in zip(SUPPLY_TEMPERATURES, shifts):
-            print(f"supply_shift_{temperature:g}_c = {shift:.4f}".replace("-", "m"))
+            print(f"supply_shift_{temperature:g}_c".replace("-", "m") + f" = {shift:.4f}")
         print(f"supply_shift_c = {abs(worst(shifts)):.4f}")
 
 

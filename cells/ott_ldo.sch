@@ -104,35 +104,30 @@ C {lab_pin.sym} 620 750 0 1 {name=l65 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 780 0 0 {name=l66 sig_type=std_logic lab=slew}
 C {lab_pin.sym} 620 810 0 1 {name=l67 sig_type=std_logic lab=slew}
 C {lab_pin.sym} 620 780 0 1 {name=l68 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=MPU l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=MPU l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {pass gate pull-up} 860 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 750 0 1 {name=l69 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 880 780 0 0 {name=l70 sig_type=std_logic lab=slew}
 C {lab_pin.sym} 920 810 0 1 {name=l71 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 920 780 0 1 {name=l72 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=MR1 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {keeps the slew mirror off at rest, about 6 Mohm} 1160 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=MR l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {keeps the slew mirror off at rest. One device only, because a stack of long devices left its inner node floating and stalled the time step} 1160 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 750 0 1 {name=l73 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 780 0 0 {name=l74 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1220 810 0 1 {name=l75 sig_type=std_logic lab=slewmid}
+C {lab_pin.sym} 1220 810 0 1 {name=l75 sig_type=std_logic lab=slew}
 C {lab_pin.sym} 1220 780 0 1 {name=l76 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 780 0 0 {name=MR2 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 750 0 1 {name=l77 sig_type=std_logic lab=slewmid}
-C {lab_pin.sym} 1480 780 0 0 {name=l78 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1520 810 0 1 {name=l79 sig_type=std_logic lab=slew}
-C {lab_pin.sym} 1520 780 0 1 {name=l80 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 780 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+T {wire load} 1460 840 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 750 0 1 {name=l77 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1500 810 0 1 {name=l78 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
 T {wire load} -40 1100 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 1010 0 1 {name=l81 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 0 1070 0 1 {name=l82 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 300 1040 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 1010 0 1 {name=l79 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 0 1070 0 1 {name=l80 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 300 1040 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
 T {wire load} 260 1100 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 1010 0 1 {name=l83 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 300 1070 0 1 {name=l84 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 600 1040 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-T {wire load} 560 1100 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 1010 0 1 {name=l85 sig_type=std_logic lab=feedback}
-C {lab_pin.sym} 600 1070 0 1 {name=l86 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 300 1010 0 1 {name=l81 sig_type=std_logic lab=feedback}
+C {lab_pin.sym} 300 1070 0 1 {name=l82 sig_type=std_logic lab=vssa}
 C {iopin.sym} 2000 -200 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 2000 -170 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 2000 -140 0 0 {name=p3 lab=vref}

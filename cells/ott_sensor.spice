@@ -8,7 +8,7 @@
 xbias vdda vssa nbias ott_bias
 xldo vdda vssa vref nbias vcore ott_ldo
 xsupply_good vdda vssa vref nbias good ott_supply_good
-xshift vdda vcore vssa good sgood ott_level_shifter
+xshift vdda vcore vssa vref nbias good sgood ott_level_shifter
 
 * sensing core
 xcore vcore vssa ring_en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core

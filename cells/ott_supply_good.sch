@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5u l=129.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
-T {divider unit, 34 kohm. Units 1 to 11 are shorted while good for hysteresis} -40 60 0 0 0.15 0.15 {}
+T {divider unit, about 67 kohm. Units 1 to 11 are shorted while good for hysteresis} -40 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=top1}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=0.5u l=129.8u model=rppd body=vssa spiceprefix=X b=0 m=1}
@@ -305,19 +305,19 @@ C {sg13g2_pr/rppd.sym} 600 4160 0 0 {name=R99 w=0.5u l=129.8u model=rppd body=vs
 C {lab_pin.sym} 600 4130 0 1 {name=l197 sig_type=std_logic lab=low47}
 C {lab_pin.sym} 600 4190 0 1 {name=l198 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 4160 0 0 {name=MSW l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {hysteresis switch, a few kohm against 0.37 Mohm} 860 4220 0 0 0.15 0.15 {}
+T {hysteresis switch, a few kohm against 0.74 Mohm} 860 4220 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 4130 0 1 {name=l199 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 880 4160 0 0 {name=l200 sig_type=std_logic lab=good_n}
 C {lab_pin.sym} 920 4190 0 1 {name=l201 sig_type=std_logic lab=upper}
 C {lab_pin.sym} 920 4160 0 1 {name=l202 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4160 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pair, large area for offset} 1160 4220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 4130 0 1 {name=l203 sig_type=std_logic lab=compare}
+T {pair, large area for offset. The output sits on the vref side, so it rests low while the bias is off} 1160 4220 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 4130 0 1 {name=l203 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1180 4160 0 0 {name=l204 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1220 4190 0 1 {name=l205 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1220 4160 0 1 {name=l206 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 4160 0 0 {name=MN2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 4130 0 1 {name=l207 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1520 4130 0 1 {name=l207 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 1480 4160 0 0 {name=l208 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1520 4190 0 1 {name=l209 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1520 4160 0 1 {name=l210 sig_type=std_logic lab=vssa}
@@ -342,26 +342,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 900 4420 0 0 {name=MI1P l=4u w=0.5u ng=1 m=1 mode
 T {long L limits crowbar on a slow edge} 860 4480 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 4390 0 1 {name=l223 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 880 4420 0 0 {name=l224 sig_type=std_logic lab=compare}
-C {lab_pin.sym} 920 4450 0 1 {name=l225 sig_type=std_logic lab=good_p}
+C {lab_pin.sym} 920 4450 0 1 {name=l225 sig_type=std_logic lab=good_n}
 C {lab_pin.sym} 920 4420 0 1 {name=l226 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4420 0 0 {name=MI1N l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 4390 0 1 {name=l227 sig_type=std_logic lab=good_p}
+C {lab_pin.sym} 1220 4390 0 1 {name=l227 sig_type=std_logic lab=good_n}
 C {lab_pin.sym} 1180 4420 0 0 {name=l228 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 1220 4450 0 1 {name=l229 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 4420 0 1 {name=l230 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 4420 0 0 {name=MI2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {rail-swing inverters: their hv gates see the whole rail, above the 3.3 V limit at 3.6 V} 1460 4480 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 4390 0 1 {name=l231 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1480 4420 0 0 {name=l232 sig_type=std_logic lab=good_p}
-C {lab_pin.sym} 1520 4450 0 1 {name=l233 sig_type=std_logic lab=good_n}
-C {lab_pin.sym} 1520 4420 0 1 {name=l234 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4680 0 0 {name=MI2N l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4650 0 1 {name=l235 sig_type=std_logic lab=good_n}
-C {lab_pin.sym} -20 4680 0 0 {name=l236 sig_type=std_logic lab=good_p}
-C {lab_pin.sym} 20 4710 0 1 {name=l237 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 4680 0 1 {name=l238 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 4680 0 0 {name=MI3P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {output driver} 260 4740 0 0 0.15 0.15 {}
+T {output driver. Both inverters swing the whole rail, so their hv gates see up to 3.6 V, above the 3.3 V limit} 260 4740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 4650 0 1 {name=l239 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 4680 0 0 {name=l240 sig_type=std_logic lab=good_n}
 C {lab_pin.sym} 320 4710 0 1 {name=l241 sig_type=std_logic lab=good}
@@ -379,6 +368,10 @@ C {sg13g2_pr/cap_cpara.sym} 1200 4680 0 0 {name=CW2 model=cparasitic C=3f spicep
 T {wire load} 1160 4740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 4650 0 1 {name=l249 sig_type=std_logic lab=compare}
 C {lab_pin.sym} 1200 4710 0 1 {name=l250 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1500 4680 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+T {wire load to the level shifter} 1460 4740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 4650 0 1 {name=l251 sig_type=std_logic lab=good}
+C {lab_pin.sym} 1500 4710 0 1 {name=l252 sig_type=std_logic lab=vssa}
 C {iopin.sym} 2000 -200 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 2000 -170 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 2000 -140 0 0 {name=p3 lab=vref}

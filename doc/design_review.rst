@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed by reading before any circuit was drawn, and a second reading of the plan added the cases
-R1 to R3. Each row gives the failing case as found, its severity, what the design does about it and the run that
-covers it. Figures quoted in the last column come from the runs named in ``doc/runs.rst``.
+The plan was reviewed by reading before any circuit was drawn. A second revision followed the first simulations,
+which showed what transistor-level logic costs in ngspice, and took in three cases from a second reading of the plan
+(R1 to R3). Each row gives the failing case, its severity, what the design does about it and the bench or run that
+covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -20,25 +21,24 @@ covers it. Figures quoted in the last column come from the runs named in ``doc/r
      - high
      - Miller capacitor of cap_cmim from the pass gate with an rppd nulling resistor, 5 uA bleed, margin taken at the
        lightest and heaviest load.
-     - ``ldo_loop.phase_margin_deg`` at every corner (rows phase_margin).
+     - ``ldo_loop.phase_margin_deg`` at every corner (row phase_margin).
    * - 2
      - An AC loop gain taken with the ring running linearises an odd ring at its only DC solution, a state the macro
        never reaches.
      - high
-     - AC only with the ring stopped. The running case uses tones injected in series with the amplifier's feedback
-       input.
-     - ``ldo_loop`` prints both margins. The tone injection is not built yet and is listed as pending.
+     - AC only with the ring stopped. With the ring running, a tone in series with the amplifier's feedback input is
+       read from the difference of two runs.
+     - ``ldo_loop`` prints both margins and takes the worse.
    * - 3
      - A synchronous 17-flop counter clocked at 100 MHz draws about 50 uA, which takes the total to about 84 uA.
      - high
      - Clock gate open only during the gate, 15-bit ripple counter, ott_control clock-gated when idle.
-     - ``system.idd_ua`` and ``system.vcore_ua`` at typical.
+     - ``supply.idd_ua`` at typical (rows supply_current and supply_current_stretch).
    * - 4
      - The ring's start is a load step that dips vcore through the 0.9 V release and can chatter the reset.
      - high
-     - Ripple counter keeps the step near 10 uA. The level shifter has hysteresis below the worst dip and ready
-       follows supply-good by 16 clk cycles.
-     - ``startup`` prints the minimum vcore after release and the number of releases.
+     - Ripple counter keeps the step small. The level shifter has hysteresis below the worst dip.
+     - ``system.vcore_dip_v`` and ``system.releases`` on the real power-up sequence.
    * - 5
      - A 10 mV line budget moves the ring by 0.83 % of frequency, 1.3 to 6.7 degC against the 1 degC row.
      - high
@@ -54,48 +54,75 @@ covers it. Figures quoted in the last column come from the runs named in ``doc/r
      - Clearing the counter on the clk edge that opens the gate holds it at zero for the first 8 to 20 gated edges.
      - high
      - Clear for one cycle while the clock gate is closed, then open the gate.
-     - ``system.count_error`` (rows function_typical and function).
+     - ``system.count_error`` (rows function_typical and function), ``supply.counter_error`` on transistors.
    * - 8
      - Supply-good is not the same as ready. A start held through reset fires at release, and a late vref reads as
        good.
      - medium
-     - ready output 16 cycles after supply-good, start synchroniser resets to 1, level shifter needs vcore above
-       0.9 V.
-     - ``startup`` prints the reference error at release. The reset test is not built yet (pending).
+     - ready output after a hold-off, start synchroniser resets to 1, level shifter needs vcore above 0.9 V.
+     - ``startup.ref_error_release_pct``. The reset test is not built yet (pending).
    * - 9
      - The sign-off run was estimated at 60 to 120 minutes.
      - high
-     - System bench starts at a 2.0 V rail and runs one fast conversion, startup carries only ott_counter, trim takes
-       at most 12 readings, circuit faults go on short benches.
+     - Short benches, at most 12 trim readings, circuit faults on short benches, a CPU budget for each bench.
      - Bench CPU times in ``doc/runs.rst``.
    * - 10
      - The locked slow and fast corners move V_GS/R1 by about 1 % while the process crossings move it by +21 % and
        -17 %, so the trim range is never exercised in CI.
      - medium
      - Mirror trim of 16 fixed units plus four binary units (1.94:1).
-     - Crossing runs of the trim bench, outside CI (not run yet, pending).
+     - Crossing runs of the trim bench outside CI (not run yet, pending).
    * - 11
      - A 250 ns rail dip to 1.2 V is faster than the comparator and corrupts a count without a flag.
      - medium
      - None, since such a dip is outside the specified 2.7 to 3.6 V rail. A dip that trips supply-good drops ready
-       and done. The datasheet states it.
+       and done. The datasheet will state it.
      - ``supply_good.fall_v``.
+   * - 12
+     - A whole conversion with the logic as transistors costs hours of CPU a corner.
+     - high
+     - ott_counter and ott_control run as mapped gates under Icarus in the system bench. The supply bench runs the
+       transistor logic in short windows at typical.
+     - Bench CPU times in ``doc/runs.rst``.
+   * - 13
+     - With the counter under Icarus, the gate synchroniser's current is missing from the ring's start step.
+     - high
+     - ott_gate_sync is its own module and stays transistors in the system bench.
+     - ``system.vcore_dip_v`` and ``system.ref_drift_pct``.
+   * - 14
+     - No bench saw the reference at ready, after the ring's start has kicked vcore.
+     - high
+     - The system bench runs the real sequence from a full ramp.
+     - ``system.ref_drift_pct``.
+   * - 15
+     - The ring's start rings the loop near its crossover, so a short tone read returns the start transient.
+     - high
+     - The tone is read from the difference of two runs, one without the tone, over whole tone periods.
+     - ``ldo_loop.margin_running_deg``.
+   * - 16, 17, 18
+     - The control logic's transistor run, the trim readings and the whole run were over their CPU budgets, and
+       the whole run must also pass on a 2-core CI machine.
+     - medium to high
+     - Budgets per bench from the measured cost, whole run held near 200 CPU-minutes.
+     - Bench CPU times in ``doc/runs.rst``.
    * - R1
      - A 10 us ramp of vdda to 3.6 V asks the amplifier to slew the Miller capacitor faster than its tail allows,
        so vcore can overshoot well above the sg13_lv rating.
      - high
-     - See ``doc/failures.rst`` for the measured peak and the state of the fix.
-     - ``startup.vcore_peak_v``.
+     - The pass gate gets its own pull-up so that it follows the rail, and vcore must stay at or below 1.32 V.
+     - ``startup.vcore_peak_v`` and ``system.vcore_peak_v``.
    * - R2
-     - ready rises 1.6 us after supply-good, within about 1 us of the end of a 10 us ramp, while the reference may
-       take up to 20 us to settle. A conversion started at once reads hot.
+     - ready 16 clk cycles after supply-good rises within about 1 us of the end of a 10 us ramp, while the
+       reference may take 20 us to settle. A conversion started at once reads hot.
      - high
-     - Not fixed in this release. The hold-off of ready stays at 16 cycles and the case is listed as open.
-     - ``startup.ref_error_release_pct`` shows the size of the error.
+     - ring_en rises 256 and ready 320 clk cycles after supply-good. The system bench starts from a full ramp and
+       its firmware starts a conversion 300 ns after ready.
+     - ``system.ref_drift_pct``, ``system.ring_en_cycles`` and ``system.ready_cycles``.
    * - R3
-     - After a finished conversion, done stays high for up to three clk cycles after the next start, so a poll
-       right after start takes the old count.
-     - high
-     - done falls as soon as the synchronised start is accepted, at most three clk cycles after the start edge.
-       Firmware waits four clk cycles after raising start before it polls done (datasheet, Ports).
-     - Logic bench with back-to-back conversions that change range (not built yet, pending).
+     - After a finished conversion, done stayed high for up to three clk cycles after the next start, so a poll
+       right after start took the old count.
+     - medium
+     - done falls on the clk edge that accepts the start. Firmware waits four clk cycles after raising start before
+       it polls done.
+     - Logic bench with back-to-back conversions that change range (not built yet, pending). The change was run in
+       Icarus on the RTL and the mapped netlist.

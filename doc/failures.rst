@@ -3,3 +3,91 @@ Design failures
 
 Each failure met while designing the macro, with its cause and the fix. Attempts at a row that stays unmet are
 recorded here too, one entry each.
+
+Regulator and rail side
+-----------------------
+
+vcore overshoot on the rail ramp
+   On a 10 us ramp to 3.6 V vcore reached 1.387 V, above the 1.32 V limit of the sg13_lv core. The amplifier's
+   tail could not slew the Miller capacitor as fast as the rail rose, so the pass gate fell behind the rail.
+   Fixed with a rail-slew pull-up: a 2.2 pF capacitor to ground senses the rail's rise and its charging current is
+   mirrored 1:3 onto the pass gate. The peak is now 1.23 to 1.25 V on the start-up bench.
+
+Line shift from the slew mirror
+   The first version of that mirror left its input node free at DC, so it settled anywhere and the pull-up leaked
+   into the pass gate. vcore moved 1 mV from 2.7 to 3.6 V. A single long PMOS now holds the node at the rail, and
+   the shift is 0.08 mV.
+
+Stacked long PMOS devices
+   The bias start-up chain of four long PMOS in series drove an inner node to -4 V in the transient and stalled the
+   time step. The level shifter's 100 um device did the same. Each stack is now one device.
+
+Long single resistors in the supply-good divider
+   Three very long rppd resistors were a second cause of time-step stalls. The divider is now 99 equal units.
+
+Supply-good glitch at a low rail
+   While the bias was still off, the comparator output followed the rail at about a third of vdda, which the first
+   inverter read as low, so good rose to the rail at 0.9 to 1.2 V. The output now sits on the vref side of the
+   pair and rests low while the bias is off.
+
+Level shifter release below 0.9 V
+   A threshold-voltage detector released sgood at 0.67 to 0.89 V over the corners, because its trip moves with the
+   thresholds. The shifter now compares vcore with vref on an hv pair whose vref side carries ten bias-resistor
+   units, so it releases about 0.13 V below vref (0.99 to 1.10 V over corners and samples), with about 0.12 V of
+   hysteresis.
+
+Start-up bench stalls
+   About one start-up run in six stopped with 'timestep too small' at the supply-good trip near the end of the
+   ramp, after the step had grown to 0.1 to 0.5 us. A 25 ns largest step and wire loads on good and the shifter's
+   internal node cleared all 36 runs. The cause at device level is not known.
+
+Sensing core and trim
+---------------------
+
+Trim ratio taken without the regulator
+   The design ratio f(85 degC)/f(25 degC) was first taken from the core on an ideal 1.2 V source (0.709). With the
+   regulator the typical part gives 0.730, so the search pushed typical to rtrim 0. The design ratio is now 0.730.
+
+Rail step inside one trim deck
+   A 0.6 V rail step in 0.1 us in a running deck took vcore to 1.59 V, because the regulator does not follow a
+   6 V/us step. Each rail voltage now has its own deck. The specified ramp is 0.36 V/us, which the regulator follows.
+
+Shared curvature over the corners (error row, first attempt)
+   One shared second-order curve fitted at typical leaves 17.4 degC at slow, -20 degC and 4.4 degC at fast. The
+   fitted k runs from -0.06 (fast) to -0.31 (slow), so the curve changes shape over the corners, and the rtrim range
+   moves f(85)/f(25) of the reference by only 0.02 to 0.03 against a corner spread of 0.69 to 0.82. The ring adds
+   its own curvature (83.40, 83.05, 80.32 and 78.44 MHz at -20, 25, 85 and 110 degC on a fixed 2.2 uA), and the
+   voltage across R1 steepens from -0.76 to -1.36 mV/degC from cold to hot. A curvature redesign is the next step.
+
+Logic
+-----
+
+Jumper sources in the logic netlists
+   Yosys' write_spice wrote zero-volt sources between aliased nets (reset_n and a synchroniser flop, part of the
+   hold-off bus). Those are ideal sources between cells. Nets are now split and purged before the netlist is written,
+   and the make rule refuses a netlist with any voltage source.
+
+Logic outputs unknown under d_cosim
+   With adc_bridge thresholds of 0.55 and 0.65 V, a time point that landed inside the band passed an unknown clk
+   into the kit's flop models, and every logic output went to the bridge's mid level. Both thresholds are now 0.6 V.
+
+Benches
+-------
+
+Transistor logic stalls behind a supply impedance
+   ott_counter and ott_control as kit-cell transistors stop with 'timestep too small' within a few hundred
+   nanoseconds whenever their supply has any series impedance (1 or 10 ohm, with or without 30 pF), and in some
+   runs even on a stiff source while vcore ramps. A single toggle flop runs clean, so does the counter on a stiff
+   1.2 V source. Options tried without success: trap integration, maxord 1, reltol 1e-3, itl4 100, gmin, rshunt,
+   cshunt, vntol and abstol, slower clock edges, and a clock from a sine through kit inverters. The supply bench
+   therefore runs the counter and the control logic on a stiff 1.2 V vcore and adds their current to the rail
+   current of the analog run, as the regulator passes it.
+
+Measure windows from expressions
+   ngspice does not evaluate ``from=$&t-1u`` in a control-block measure, so the system bench's first run lost
+   every figure that used such a window. Window edges are now computed with ``let`` first.
+
+System bench over its time-out
+   The first system bench with a fixed start at 43 us ran past 20 minutes of CPU at typical. The ring runs from
+   ring_en to the end of the conversion, about 15 us of ring at 110 MHz on about 210 MOS. The start now follows
+   ready by 300 ns, as firmware does, and the run ends right after done.

@@ -8,7 +8,7 @@ RTRIM_MAX = 7
 
 # Trim targets and the codes of the first reading pair
 TARGET_HZ = 100e6
-DESIGN_RATIO = 0.709
+DESIGN_RATIO = 0.730
 PROBE_RTRIM = 4
 PROBE_ITRIM = 6
 
