@@ -1,13 +1,14 @@
 """Supply bench: rail current while converting, with the logic as the kit cells' transistors.
 
-The counter and the control logic run on a stiff 1.2 V vcore with a short largest step, because ngspice stops
-with 'timestep too small' on the kit's flops when the step is left to grow or the supply has a series impedance. The regulator passes their vcore current from the
+The counter and the control logic run on a stiff 1.2 V vcore with a short largest step and a 10 Gohm shunt on every
+node (about 0.1 uA in all), because ngspice stops with 'timestep too small' on the kit's flops otherwise. The regulator passes their vcore current from the
 rail, so it is added to the rail current of the analog run.
 """
 
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -51,6 +52,7 @@ COUNTER = """\
 .include {netlist}
 .include {root}/cells/ott_core.spice
 
+.option rshunt=1e10
 vcore_src vcore 0 1.2
 vcounter_src vcounter 0 1.2
 {trim}
@@ -107,6 +109,7 @@ CONTROL = """\
 * supply run 3: ott_control alone on a stiff 1.2 V vcore
 .include {header}
 .include {netlist}
+.option rshunt=1e10
 
 vcore_src vcore 0 1.2
 
@@ -132,7 +135,7 @@ cdone done 0 5f
 
 .control
 save v(gate) v(ready) v(done) v(ring_en) i(vcore_src)
-tran 50n 42u 0 3n
+tran 50n 42u
 meas tran tring when v(ring_en)=0.6 rise=1
 meas tran tready when v(ready)=0.6 rise=1
 meas tran tgate0 when v(gate)=0.6 rise=1
@@ -164,7 +167,14 @@ def timeline(ring_on, gate_open, gate_close):
     return {name: f"{value * 1e6:.4f}u" for name, value in times.items()}
 
 
+def failure(text):
+    return [line for line in text.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+            or "aborted" in line.lower()]
+
+
 def run_all(folder, decks):
+    """Run the decks side by side; the first run that fails stops the others."""
     jobs = {}
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)
@@ -172,15 +182,19 @@ def run_all(folder, decks):
         jobs[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT), log)
     texts = {}
-    for name, (process, log) in jobs.items():
-        process.wait()
-        log.close()
-        texts[name] = (folder / f"{name}.log").read_text()
-        bad = [line for line in texts[name].splitlines()
-               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-               or "aborted" in line.lower()]
-        if process.returncode != 0 or bad:
-            sys.exit(f"supply run {name} failed: {bad[:3] or process.returncode}")
+    while len(texts) < len(jobs):
+        time.sleep(2)
+        for name, (process, log) in jobs.items():
+            if name in texts or process.poll() is None:
+                continue
+            log.close()
+            texts[name] = (folder / f"{name}.log").read_text()
+            bad = failure(texts[name])
+            if process.returncode != 0 or bad:
+                for other, _ in jobs.values():
+                    if other.poll() is None:
+                        other.kill()
+                sys.exit(f"supply run {name} failed: {bad[:3] or process.returncode}")
     return {name: parse(text) for name, text in texts.items()}
 
 

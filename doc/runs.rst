@@ -1,28 +1,147 @@
 Bench runs
 ==========
 
-CPU time of each bench on one core at the typical corner. No bench has run on the whole set of cells yet, so no time
-is recorded. The plan's estimate is 20 minutes for system, 5 each for ldo_loop, trim and startup, and 1 for
-supply_good, about 45 minutes for the whole sign-off run on eight cores against a 30-minute aim.
+Every figure here is from the schematic netlists (xschem leaves, the Yosys SPICE of the logic), never from a layout.
+Each bench was run alone with ``signoff sim signoff/ott.toml BENCH --corner CORNER`` on 2026-12-22, one thread a
+simulation, on the sources as committed with this file. CPU time is the user time of that run on one core.
+
+CPU time
+--------
+
+The plan holds the whole sign-off run near 200 CPU-minutes, so that CI finishes on a 2-core machine. The system and
+trim benches are over their budgets, and the run as a whole is over its aim (see the last paragraph).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU time, typical
-     - Run
+     - Budget a run
+     - Measured at typical
+     - Note
    * - system
-     - not run yet
-     -
+     - 10 min
+     - about 35 to 40 min
+     - the ring runs about 14 us (6.4 us to ready, the conversion) on about 210 MOS at 100 MHz
+   * - supply
+     - 15 min
+     - see the sign-off run
+     - three transistor runs side by side
    * - trim
-     - not run yet
-     -
+     - 8 min
+     - 11 min (10 readings), 14 min at slow and 15.5 min at fast (12 readings)
+     - each reading waits 1.35 us for the regulator's recovery from the ring's start
    * - ldo_loop
-     - not run yet
-     -
+     - 12 min
+     - 10 min
+     - the counter is left out of the tone runs, which keeps it in budget
    * - startup
-     - not run yet
+     - 1 min
+     - 10 s
      -
    * - supply_good
-     - not run yet
+     - 0.5 min
+     - 2.5 s
      -
+   * - core_tc
+     - none
+     - 54 s
+     - the core alone on a 1.2 V source
+   * - logic_pins
+     - none
+     - 24 s
+     -
+
+With ten mismatch samples of trim, start-up and supply-good and three corners of the rest, the whole run is about
+350 CPU-minutes, well over the 200-minute aim. On the 8-core machine here the run takes about an hour, set by the
+system bench at its slowest corner. A 2-core CI machine would need about three hours, so the trim readings and the
+system bench are the items to shorten next.
+
+Figures by bench
+----------------
+
+Start-up and supply-good, at every corner with ten mismatch samples each (36 and 33 runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - startup.vcore_peak_v (max 1.32)
+     - 1.248
+     - 1.239
+     - 1.248
+   * - startup.settle_us (max 20)
+     - 0
+     - 0.80
+     - 0
+   * - startup.releases
+     - 1
+     - 1
+     - 1
+   * - supply_good.rise_v (2.40 to 2.55)
+     - 2.501
+     - 2.499
+     - 2.498
+   * - supply_good.fall_v (2.10 to 2.30)
+     - 2.172
+     - 2.175
+     - 2.171
+   * - level shifter release, vcore
+     - 1.065
+     - 1.084
+     - 1.019
+   * - level shifter hysteresis
+     - 0.133
+     - 0.121
+     - 0.154
+
+A settle time of 0 means that the reference was within 1 % of its final current before the ramp ended.
+
+Trim bench, without mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - rtrim, itrim
+     - 4, 6
+     - 0, 7
+     - 7, 7
+   * - f25, f85 (MHz)
+     - 99.35, 72.54
+     - 97.88, 78.69
+     - 102.20, 67.51
+   * - error at -20, 0, 55, 110 degC
+     - 0.72, 2.81, 1.26, -2.31
+     - 17.35, 8.62, 0.72, 0.64
+     - -4.40, -1.39, 1.17, -2.99
+   * - trim.error_c (max 3)
+     - 2.81
+     - 17.35
+     - 4.40
+   * - trim.supply_shift_c (max 1)
+     - 0.008
+     - 0.072
+     - 0.021
+   * - trim.slope_110_khz_per_c (min 200)
+     - 518
+     - 441
+     - 638
+   * - trim.fast_step_c (max 1)
+     - 0.30
+     - 0.35
+     - 0.24
+
+The typical error meets the row only because the shared k was fitted at typical. ``doc/failures.rst`` has the
+analysis of the slow and fast errors.
+
+Regulator loop at typical: the margin with the ring stopped is 58.7 degrees at the 5 uA light load (crossover
+0.44 MHz) and 91.3 degrees at 60 uA. With the ring running and the clock gate closed, the tone read gives 78.9
+degrees at 0.51 MHz, so the row takes 58.7 degrees. vcore moves 0.084 mV from 2.7 to 3.6 V. The margin while the
+counter counts is not measured, because the transistor counter costs about 490 s of CPU per microsecond of ring
+even when static.
