@@ -28,7 +28,8 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
      - high
      - AC only with the ring stopped. With the ring running, a tone in series with the amplifier's feedback input is
        read from the difference of two runs.
-     - ``ldo_loop`` prints both margins and takes the worse.
+     - ``ldo_loop`` prints both margins and takes the worse. The running case has the counter's gate closed, since
+       the transistor counter counting would cost about 80 minutes of CPU a tone pair (pending).
    * - 3
      - A synchronous 17-flop counter clocked at 100 MHz draws about 50 uA, which takes the total to about 84 uA.
      - high
@@ -98,7 +99,7 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
      - The ring's start rings the loop near its crossover, so a short tone read returns the start transient.
      - high
      - The tone is read from the difference of two runs, one without the tone, over whole tone periods.
-     - ``ldo_loop.margin_running_deg``.
+     - ``ldo_loop.margin_running_deg``, with the tone's reading of the stopped loop checked against the AC curve.
    * - 16, 17, 18
      - The control logic's transistor run, the trim readings and the whole run were over their CPU budgets, and
        the whole run must also pass on a 2-core CI machine.

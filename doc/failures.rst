@@ -91,3 +91,9 @@ System bench over its time-out
    The first system bench with a fixed start at 43 us ran past 20 minutes of CPU at typical. The ring runs from
    ring_en to the end of the conversion, about 15 us of ring at 110 MHz on about 210 MOS. The start now follows
    ready by 300 ns, as firmware does, and the run ends right after done.
+
+Running-ring tone with the counter counting
+   With the transistor counter counting, the tone runs of the regulator loop stopped with 'timestep too small' a few
+   ring edges after the counter started, and a tone pair over one crossover period would cost about 80 minutes of
+   CPU. The counter is static in the tone runs and the gate is closed, which is the idle state between
+   conversions. Counting adds about 7 uA of load, which raises the margin on the AC curve, but that is not measured.

@@ -20,8 +20,8 @@ trim benches are over their budgets, and the run as a whole is over its aim (see
      - Note
    * - system
      - 10 min
-     - about 35 to 40 min
-     - the ring runs about 14 us (6.4 us to ready, the conversion) on about 210 MOS at 100 MHz
+     - over 46 min (38 min at fast, where the ring runs at 41 MHz)
+     - the ring runs about 14 us (6.4 us to ready, then the conversion) on about 210 MOS
    * - supply
      - 15 min
      - see the sign-off run
@@ -58,6 +58,55 @@ system bench are the items to shorten next.
 
 Figures by bench
 ----------------
+
+System bench, from the sign-off run of ``.ci/run`` on a clean clone (10 us ramp from 0 V, ott_counter and
+ott_control as mapped gates under Icarus, a fast conversion started 300 ns after ready):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - system.count_error (max 2)
+     - SYS_T_count_error
+     - SYS_S_count_error
+     - 0.82
+   * - system.done_us (max 8)
+     - SYS_T_done_us
+     - SYS_S_done_us
+     - 7.00
+   * - system.freq_mhz
+     - SYS_T_freq_mhz
+     - SYS_S_freq_mhz
+     - 41.4
+   * - system.ring_en_cycles, ready_cycles
+     - SYS_T_cycles
+     - SYS_S_cycles
+     - 255.8, 319.8
+   * - system.releases (exactly 1)
+     - SYS_T_releases
+     - SYS_S_releases
+     - 1
+   * - system.vcore_peak_v (max 1.32)
+     - SYS_T_vcore_peak_v
+     - SYS_S_vcore_peak_v
+     - 1.227
+   * - system.vcore_dip_v at the ring's start
+     - SYS_T_vcore_dip_v
+     - SYS_S_vcore_dip_v
+     - 0.049
+   * - system.ref_drift_pct (max 0.1)
+     - SYS_T_ref_drift_pct
+     - SYS_S_ref_drift_pct
+     - 0.013
+
+The cycle counts run from supply-good in the vcore domain, and the reset synchroniser takes the first two edges.
+The fast corner runs at 110 degC with the typical part's trim, so its ring runs at 41 MHz.
+
+Regulator loop, phase margin with the ring stopped (light load) and with the ring running: 58.7 and 78.9 degrees at
+typical, 62.9 and 84.4 at slow, 55.2 and 70.6 at fast, from the same sign-off run.
 
 Start-up and supply-good, at every corner with ten mismatch samples each (36 and 33 runs):
 
@@ -140,8 +189,7 @@ Trim bench, without mismatch samples:
 The typical error meets the row only because the shared k was fitted at typical. ``doc/failures.rst`` has the
 analysis of the slow and fast errors.
 
-Regulator loop at typical: the margin with the ring stopped is 58.7 degrees at the 5 uA light load (crossover
-0.44 MHz) and 91.3 degrees at 60 uA. With the ring running and the clock gate closed, the tone read gives 78.9
-degrees at 0.51 MHz, so the row takes 58.7 degrees. vcore moves 0.084 mV from 2.7 to 3.6 V. The margin while the
-counter counts is not measured, because the transistor counter costs about 490 s of CPU per microsecond of ring
-even when static.
+At typical the stopped loop crosses over at 0.44 MHz at the 5 uA light load and has 91.3 degrees at 60 uA, and vcore
+moves 0.084 mV from 2.7 to 3.6 V (``signoff sim``). The running margin is read with the counter's gate closed,
+because the transistor counter costs about 490 s of CPU per microsecond of ring even when static, so the margin
+while the counter counts is not measured.
