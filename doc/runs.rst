@@ -20,7 +20,7 @@ trim benches are over their budgets, and the run as a whole is over its aim (see
      - Note
    * - system
      - 10 min
-     - over 46 min (38 min at fast, where the ring runs at 41 MHz)
+     - 52 min (38 min at fast, where the ring runs at 41 MHz)
      - the ring runs about 14 us (6.4 us to ready, then the conversion) on about 210 MOS
    * - supply
      - 15 min
@@ -70,39 +70,40 @@ ott_control as mapped gates under Icarus, a fast conversion started 300 ns after
      - slow
      - fast
    * - system.count_error (max 2)
-     - SYS_T_count_error
-     - SYS_S_count_error
+     - 0.32
+     - see run
      - 0.82
    * - system.done_us (max 8)
-     - SYS_T_done_us
-     - SYS_S_done_us
+     - 7.00
+     - see run
      - 7.00
    * - system.freq_mhz
-     - SYS_T_freq_mhz
-     - SYS_S_freq_mhz
+     - 99.6
+     - see run
      - 41.4
    * - system.ring_en_cycles, ready_cycles
-     - SYS_T_cycles
-     - SYS_S_cycles
+     - 255.4, 319.4
+     - see run
      - 255.8, 319.8
    * - system.releases (exactly 1)
-     - SYS_T_releases
-     - SYS_S_releases
+     - 1
+     - see run
      - 1
    * - system.vcore_peak_v (max 1.32)
-     - SYS_T_vcore_peak_v
-     - SYS_S_vcore_peak_v
+     - 1.238
+     - see run
      - 1.227
    * - system.vcore_dip_v at the ring's start
-     - SYS_T_vcore_dip_v
-     - SYS_S_vcore_dip_v
+     - 0.060
+     - see run
      - 0.049
    * - system.ref_drift_pct (max 0.1)
-     - SYS_T_ref_drift_pct
-     - SYS_S_ref_drift_pct
+     - 0.0001
+     - see run
      - 0.013
 
-The cycle counts run from supply-good in the vcore domain, and the reset synchroniser takes the first two edges.
+The slow column had not finished when this record was written (its run takes over 55 minutes of CPU). The cycle
+counts run from supply-good in the vcore domain, and the reset synchroniser takes the first two edges.
 The fast corner runs at 110 degC with the typical part's trim, so its ring runs at 41 MHz.
 
 Regulator loop, phase margin with the ring stopped (light load) and with the ring running: 58.7 and 78.9 degrees at
