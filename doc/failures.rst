@@ -97,3 +97,8 @@ Running-ring tone with the counter counting
    ring edges after the counter started, and a tone pair over one crossover period would cost about 80 minutes of
    CPU. The counter is static in the tone runs and the gate is closed, which is the idle state between
    conversions. Counting adds about 7 uA of load, which raises the margin on the AC curve, but that is not measured.
+
+System bench ends before done at slow
+   The system bench ends at 49.7 us. At slow the 2.7 V rail brings supply-good at 11.0 us and ready at 42.9 us, so
+   the conversion that starts 300 ns later has not raised done when the run stops, and every conversion figure is
+   missing at slow. The end of the run must move to about 51 us, which costs about two more minutes of CPU a corner.

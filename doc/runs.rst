@@ -102,8 +102,8 @@ ott_control as mapped gates under Icarus, a fast conversion started 300 ns after
      - see run
      - 0.013
 
-The slow column had not finished when this record was written (its run takes over 55 minutes of CPU). The cycle
-counts run from supply-good in the vcore domain, and the reset synchroniser takes the first two edges.
+The slow run gave no conversion figures, because it ends at 49.7 us and the conversion there ends about 0.6 us
+later (supply-good at 11.0 us, ready at 42.9 us, gate open at 43.5 us). The cycle counts run from supply-good in the vcore domain, and the reset synchroniser takes the first two edges.
 The fast corner runs at 110 degC with the typical part's trim, so its ring runs at 41 MHz.
 
 Regulator loop, phase margin with the ring stopped (light load) and with the ring running: 58.7 and 78.9 degrees at
