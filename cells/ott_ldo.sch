@@ -95,7 +95,7 @@ C {lab_pin.sym} -20 780 0 0 {name=l60 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 810 0 1 {name=l61 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 780 0 1 {name=l62 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 300 780 0 0 {name=CD w=38u l=38u model=cap_cmim spiceprefix=X m=1}
-T {rail slew sensor, 2.2 pF. Its charging current is mirrored 1:2.5 into the pass gate, so the gate follows a rising rail without the amplifier slewing CC} 260 840 0 0 0.15 0.15 {}
+T {rail slew sensor, 2.2 pF. Its charging current is mirrored 1:3 into the pass gate, so the gate follows a rising rail without the amplifier slewing CC} 260 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 750 0 1 {name=l63 sig_type=std_logic lab=slew}
 C {lab_pin.sym} 300 810 0 1 {name=l64 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 780 0 0 {name=MD l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
