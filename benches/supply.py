@@ -1,8 +1,11 @@
 """Supply bench: rail current while converting, with the logic as the kit cells' transistors.
 
-The counter and the control logic run on a stiff 1.2 V vcore with a short largest step and a 10 Gohm shunt on every
-node (about 0.1 uA in all), because ngspice stops with 'timestep too small' on the kit's flops otherwise. The regulator passes their vcore current from the
-rail, so it is added to the rail current of the analog run.
+The counter and the control logic run on a stiff 1.2 V vcore; the regulator passes their vcore current from the
+rail, so it is added to the rail current of the analog run. With the sign-off tolerances ngspice stops on the kit's
+flops with 'timestep too small' (doc/failures.rst). The counter run takes reltol 5e-3, vntol 50 uV, abstol 10 pA,
+a 100 Gohm shunt on every node and a 50 ps largest step, which is ample for an average current; the control run
+takes KLU and trapezoidal steps. The control run starts four clk cycles before ready, its flops preset by .ic to
+the state that the hold-off leaves, because 320 cycles of the transistor logic cost over an hour.
 """
 
 import os
@@ -52,7 +55,8 @@ COUNTER = """\
 .include {netlist}
 .include {root}/cells/ott_core.spice
 
-.option rshunt=1e10
+* see the module's note on these tolerances and the 50 ps step
+.option reltol=5e-3 vntol=5e-5 abstol=1e-11 rshunt=1e11
 vcore_src vcore 0 1.2
 vcounter_src vcounter 0 1.2
 {trim}
@@ -61,10 +65,12 @@ xcore vcore 0 ring_en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_c
 xgate_sync osc gate clear gclk vcore 0 ott_gate_sync
 xcounter gclk clear {count_bits} vcounter 0 ott_counter
 cwire_osc osc 0 10f
+cwire_clear clear 0 60f
+cwire_gate gate 0 15f
 
 .control
 save v(gclk) i(vcounter_src) {count_saves}
-tran 50n {stop} 0 0.25n
+tran 50n {stop} 0 0.05n
 meas tran counter_avg avg i(vcounter_src) from={gate_open} to={gate_close}
 let clock = v(gclk) gt 0.6
 let points = length(clock)
@@ -106,20 +112,21 @@ rgate gatesrc gate 2k
 """
 
 CONTROL = """\
-* supply run 3: ott_control alone on a stiff 1.2 V vcore
+* supply run 3: ott_control alone on a stiff 1.2 V vcore, from the hold-off count {holdoff}
 .include {header}
 .include {netlist}
-.option rshunt=1e10
+* KLU and trapezoidal steps: with Sparse, gear or reltol 1e-3 this run stops with 'timestep too small'
+.option klu method=trap
 
 vcore_src vcore 0 1.2
 
 vclk clksrc 0 pulse(0 1.2 25n 1n 1n 49n 100n)
 rclk clksrc clk 100
-vrst rstsrc 0 pwl(0 0 0.5u 0 0.501u 1.2)
+vrst rstsrc 0 1.2
 rrst rstsrc rst_n 100
-vsgood sgoodsrc 0 pwl(0 0 1u 0 1.001u 1.2)
+vsgood sgoodsrc 0 1.2
 rsgood sgoodsrc sgood 2k
-vstart startsrc 0 pwl(0 0 34u 0 34.001u 1.2)
+vstart startsrc 0 pwl(0 0 0.8u 0 0.801u 1.2)
 rstart startsrc start 100
 vrange rangesrc 0 0
 rrange rangesrc range 100
@@ -133,30 +140,55 @@ cring ring_en 0 15f
 cready ready 0 5f
 cdone done 0 5f
 
+* flop states just after reset, hold-off counter advanced: slave node net5 is Q, master net4 and net6 agree
+{states}
+
 .control
 save v(gate) v(ready) v(done) v(ring_en) i(vcore_src)
-tran 50n 42u
-meas tran tring when v(ring_en)=0.6 rise=1
+tran 50n 8.3u 0 3n
 meas tran tready when v(ready)=0.6 rise=1
 meas tran tgate0 when v(gate)=0.6 rise=1
 meas tran tgate1 when v(gate)=0.6 fall=1
 meas tran tdone when v(done)=0.6 rise=1
+meas tran ring_level find v(ring_en) at=0.1u
 meas tran core_avg avg i(vcore_src) from=$&tgate0 to=$&tgate1
-let idle_from = tready + 1u
-meas tran idle_avg avg i(vcore_src) from=$&idle_from to=33.9u
+let idle_from = tready + 0.1u
+meas tran idle_avg avg i(vcore_src) from=$&idle_from to=0.8u
 let control_ua = -core_avg * 1e6
 let control_idle_ua = -idle_avg * 1e6
-let control_done_us = (tdone - 34u) * 1e6
-let control_ring_en_us = tring * 1e6
-let control_ready_us = tready * 1e6
+let control_done_us = (tdone - 0.8u) * 1e6
+let control_gate_cycles = (tgate1 - tgate0) / 100n
 echo "control_ua = $&control_ua"
 echo "control_idle_ua = $&control_idle_ua"
 echo "control_done_us = $&control_done_us"
-echo "control_ring_en_us = $&control_ring_en_us"
-echo "control_ready_us = $&control_ready_us"
+echo "control_gate_cycles = $&control_gate_cycles"
+echo "control_ring_level = $&ring_level"
 .endc
 .end
 """
+
+# hold-off count at the start of run 3, four clk cycles before ready
+HOLDOFF = 314
+
+
+def flop_states(netlist):
+    """.ic lines for every flop of ott_control: the reset state, with the hold-off counter and ring_en advanced."""
+    high = {"reset_sync_0_", "reset_n", "ring_en"}
+    high |= {f"holdoff_{bit}_" for bit in range(9) if HOLDOFF >> bit & 1}
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if [word.lower() for word in words[:2]] == [".subckt", "ott_control"]:
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words and words[-1] == "sg13g2_dfrbpq_1":
+            level = 1.2 if words[1] in high else 0.0
+            node = f"xcontrol.{words[0].lower()}"
+            lines.append(f".ic v({node}.net5)={level:g} v({node}.net4)={level:g} v({node}.net6)={1.2 - level:g}")
+    if len(lines) < 30:
+        sys.exit(f"found {len(lines)} flops of ott_control in {netlist}")
+    return "\n".join(lines)
 
 
 def timeline(ring_on, gate_open, gate_close):
@@ -206,22 +238,24 @@ def main():
     # the rail run waits for the ramp and the reference, the stiff-vcore runs need not
     decks = {}
     for name, template, times in (("analog", ANALOG, timeline(20e-6, 21.5e-6, 22.5e-6)),
-                                  ("counter", COUNTER, timeline(1e-6, 1.5e-6, 2.5e-6))):
+                                  ("counter", COUNTER, timeline(0.3e-6, 0.6e-6, 1.2e-6))):
         fields = dict(common, **times)
         fields.update(trim=TRIM, drive=DRIVE.format(**times))
         decks[name] = template.format(**fields)
-    decks["control"] = CONTROL.format(**common)
+    decks["control"] = CONTROL.format(holdoff=HOLDOFF, states=flop_states(common["netlist"]), **common)
     figures = run_all(folder, decks)
 
     analog_ua, = need(figures["analog"], "analog_ua")
     counter_ua, gated_edges, count = need(figures["counter"], "counter_ua", "gated_edges", "count")
-    control_ua, = need(figures["control"], "control_ua")
+    control_ua, ring_level = need(figures["control"], "control_ua", "control_ring_level")
+    if ring_level < 0.6:
+        sys.exit("ott_control did not keep its preset state: ring_en is low")
     if gated_edges < 20:
         sys.exit(f"the clock gate passed only {gated_edges:.0f} edges, so the counter did not run")
 
     print(f"analog_ua = {analog_ua:.3f}")
     print(f"counter_ua = {counter_ua:.3f}")
-    for name in ("control_ua", "control_idle_ua", "control_done_us", "control_ring_en_us", "control_ready_us"):
+    for name in ("control_ua", "control_idle_ua", "control_done_us", "control_gate_cycles"):
         print(f"{name} = {need(figures['control'], name)[0]:.4g}")
     print(f"gated_edges = {gated_edges:.0f}")
     print(f"count = {count:.0f}")

@@ -34,7 +34,8 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
      - A synchronous 17-flop counter clocked at 100 MHz draws about 50 uA, which takes the total to about 84 uA.
      - high
      - Clock gate open only during the gate, 15-bit ripple counter, ott_control clock-gated when idle.
-     - ``supply.idd_ua`` at typical (rows supply_current and supply_current_stretch).
+     - ``supply.idd_ua`` at typical (rows supply_current and supply_current_stretch): 51.1 uA, of which the
+       ripple counter draws 9.8 uA at 99 MHz.
    * - 4
      - The ring's start is a load step that dips vcore through the 0.9 V release and can chatter the reset.
      - high

@@ -83,6 +83,16 @@ Transistor logic stalls behind a supply impedance
    therefore runs the counter and the control logic on a stiff 1.2 V vcore and adds their current to the rail
    current of the analog run, as the regulator passes it.
 
+Transistor logic stalls on a stiff supply
+   Even on a stiff 1.2 V source both supply-bench runs stopped with 'timestep too small', the trouble node being
+   an input driven through its source resistance (clk, clear, ring_en) or a clock-gate net, at a time that moved
+   with every change of option: the counter after 15 to 76 gated edges, the control logic after 1 to 70 clk
+   cycles. Wire loads on clear and gate, the Sparse or the KLU solver, reltol 5e-3 alone, and a 0.25 ns or 0.5 ns
+   largest step each failed. The counter ran 100 edges clean with reltol 5e-3, vntol 50 uV, abstol 10 pA, a
+   100 Gohm shunt and a 50 ps largest step; the control logic ran 83 cycles clean with KLU and trapezoidal steps at
+   the sign-off reltol of 1e-4. The cause at device level is not known. The control run also starts four cycles
+   before ready from an .ic preset of its flops, since 320 hold-off cycles cost over an hour of CPU.
+
 Measure windows from expressions
    ngspice does not evaluate ``from=$&t-1u`` in a control-block measure, so the system bench's first run lost
    every figure that used such a window. Window edges are now computed with ``let`` first.
@@ -101,4 +111,4 @@ Running-ring tone with the counter counting
 System bench ends before done at slow
    The system bench ends at 49.7 us. At slow the 2.7 V rail brings supply-good at 11.0 us and ready at 42.9 us, so
    the conversion that starts 300 ns later has not raised done when the run stops, and every conversion figure is
-   missing at slow. The end of the run must move to about 51 us, which costs about two more minutes of CPU a corner.
+   missing at slow. The run now ends at 51 us; done rises at 50.2 us at slow.

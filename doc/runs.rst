@@ -20,12 +20,12 @@ trim benches are over their budgets, and the run as a whole is over its aim (see
      - Note
    * - system
      - 10 min
-     - 52 min (38 min at fast, where the ring runs at 41 MHz)
+     - 52 min (38 min at fast, where the ring runs at 41 MHz; 65 min at slow, at 118 MHz and 51 us)
      - the ring runs about 14 us (6.4 us to ready, then the conversion) on about 210 MOS
    * - supply
      - 15 min
-     - see the sign-off run
-     - three transistor runs side by side
+     - 28 min (11 min wall)
+     - three transistor runs side by side, typical only
    * - trim
      - 8 min
      - 11 min (10 readings), 14 min at slow and 15.5 min at fast (12 readings)
@@ -52,15 +52,17 @@ trim benches are over their budgets, and the run as a whole is over its aim (see
      -
 
 With ten mismatch samples of trim, start-up and supply-good and three corners of the rest, the whole run is about
-350 CPU-minutes, well over the 200-minute aim. On the 8-core machine here the run takes about an hour, set by the
-system bench at its slowest corner. A 2-core CI machine would need about three hours, so the trim readings and the
-system bench are the items to shorten next.
+390 CPU-minutes (system 155, trim 152, ldo_loop about 30, supply 28, the rest under 10), well over the 200-minute
+aim. On the 8-core machine here the run takes a little over an hour, set by the system bench at slow. A 2-core CI
+machine would need over three hours, so the trim readings and the system bench are the items to shorten next.
 
 Figures by bench
 ----------------
 
-System bench, from the sign-off run of ``.ci/run`` on a clean clone (10 us ramp from 0 V, ott_counter and
-ott_control as mapped gates under Icarus, a fast conversion started 300 ns after ready):
+System bench (10 us ramp from 0 V, ott_counter and ott_control as mapped gates under Icarus, a fast conversion
+started 300 ns after ready). Typical and fast are from the sign-off run of ``.ci/run`` on a clean clone on
+2026-12-22, with the run ending at 49.7 us; slow is from ``signoff sim signoff/ott.toml system --corner slow`` on
+2026-12-23, with the run ending at 51 us as committed (65 minutes of CPU):
 
 .. list-table::
    :header-rows: 1
@@ -71,43 +73,64 @@ ott_control as mapped gates under Icarus, a fast conversion started 300 ns after
      - fast
    * - system.count_error (max 2)
      - 0.32
-     - see run
+     - 0.33
      - 0.82
    * - system.done_us (max 8)
      - 7.00
-     - see run
+     - 7.00
      - 7.00
    * - system.freq_mhz
      - 99.6
-     - see run
+     - 117.9
      - 41.4
    * - system.ring_en_cycles, ready_cycles
      - 255.4, 319.4
-     - see run
+     - 255.3, 319.3
      - 255.8, 319.8
    * - system.releases (exactly 1)
      - 1
-     - see run
+     - 1
      - 1
    * - system.vcore_peak_v (max 1.32)
      - 1.238
-     - see run
+     - 1.240
      - 1.227
    * - system.vcore_dip_v at the ring's start
      - 0.060
-     - see run
+     - 0.060
      - 0.049
    * - system.ref_drift_pct (max 0.1)
      - 0.0001
-     - see run
+     - 0.0001
      - 0.013
 
-The slow run gave no conversion figures, because it ends at 49.7 us and the conversion there ends about 0.6 us
-later (supply-good at 11.0 us, ready at 42.9 us, gate open at 43.5 us). The cycle counts run from supply-good in the vcore domain, and the reset synchroniser takes the first two edges.
+At slow the 2.7 V rail brings supply-good at 11.0 us and ready at 42.9 us, so done rises at 50.2 us; the run
+therefore ends at 51 us. The cycle counts run from supply-good in the vcore domain, and the reset synchroniser takes the first two edges.
 The fast corner runs at 110 degC with the typical part's trim, so its ring runs at 41 MHz.
 
 Regulator loop, phase margin with the ring stopped (light load) and with the ring running: 58.7 and 78.9 degrees at
 typical, 62.9 and 84.4 at slow, 55.2 and 70.6 at fast, from the same sign-off run.
+
+Supply bench at typical, 3.3 V and 25 degC, from ``signoff sim signoff/ott.toml supply --corner typical`` on
+2026-12-23 (sources as committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+   * - supply.analog_ua: rail current of the analog macro and ott_gate_sync, ring running
+     - 35.25
+   * - supply.counter_ua: ott_counter counting at 99 MHz
+     - 9.80
+   * - supply.control_ua: ott_control through the 64-cycle gate
+     - 6.01
+   * - supply.idd_ua (max 100, stretch 40)
+     - 51.06
+   * - supply.counter_error (max 2): 60 gated edges counted
+     - 0
+   * - supply.control_done_us, control_gate_cycles
+     - 7.03, 64
 
 Start-up and supply-good, at every corner with ten mismatch samples each (36 and 33 runs):
 

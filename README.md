@@ -48,17 +48,18 @@ are not met yet stand in `signoff/pending` with their reasons.
 | Count error, fast range | under 2 counts | 2 counts | 0.32 counts (count 638) | system, typical |
 | Done after start, fast range | 7.3 us | 8 us | 7.0 us | system, typical |
 | Oscillator frequency at 25 degC, trimmed | about 100 MHz | below 200 MHz | 99.6 MHz | system, typical |
-| Supply current, 3.3 V, 25 degC | about 40 uA | 100 uA (stretch 40 uA) | not measured (see below) | supply, typical |
+| Supply current, 3.3 V, 25 degC | about 40 uA | 100 uA (stretch 40 uA) | 51.1 uA | supply, typical |
 | Error after trim, -20 to 110 degC | 1.5 degC | 3 degC | 2.8 degC (17.4 at slow) | trim, typical and slow |
 | Regulator phase margin | 55 degrees | 50 degrees | 58.7 degrees | ldo_loop, typical |
 | Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.248 V | startup, typical |
 
 The first cut sits near the plan in frequency and conversion time. Two figures are off the plan. The error after
 trim meets 3 degC at typical only, because one shared second-order curve cannot follow how the frequency curve
-changes shape between the corners (17.4 degC at slow and -20 degC, 4.4 degC at fast). The supply current with the
-logic as transistors is not measured, because ngspice stops with 'timestep too small' in long runs of the kit's
-flops. The analog macro with the gate synchroniser draws 35 uA from the rail with the ring running, before the
-counter and the control logic are added. `doc/failures.rst` has both cases.
+changes shape between the corners (17.4 degC at slow and -20 degC, 4.4 degC at fast). The supply current is
+51.1 uA against the plan's 40 uA and the 40 uA stretch: the analog macro with the gate synchroniser draws 35.3 uA
+with the ring running, the transistor counter 9.8 uA at 99 MHz and the control logic 6.0 uA through the gate
+(supply bench, `doc/runs.rst`). The logic runs on a stiff 1.2 V source with its own solver settings, since ngspice
+stops on the kit's flops otherwise; `doc/failures.rst` has both cases.
 
 ## Running it
 
