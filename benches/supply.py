@@ -247,9 +247,12 @@ def main():
 
     analog_ua, = need(figures["analog"], "analog_ua")
     counter_ua, gated_edges, count = need(figures["counter"], "counter_ua", "gated_edges", "count")
-    control_ua, ring_level = need(figures["control"], "control_ua", "control_ring_level")
+    control_ua, ring_level, gate_cycles = need(figures["control"], "control_ua", "control_ring_level",
+                                               "control_gate_cycles")
     if ring_level < 0.6:
         sys.exit("ott_control did not keep its preset state: ring_en is low")
+    if abs(gate_cycles - 64) > 0.5:
+        sys.exit(f"ott_control held the gate {gate_cycles:.2f} clk cycles, not 64")
     if gated_edges < 20:
         sys.exit(f"the clock gate passed only {gated_edges:.0f} edges, so the counter did not run")
 

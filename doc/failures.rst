@@ -71,6 +71,13 @@ Logic outputs unknown under d_cosim
    With adc_bridge thresholds of 0.55 and 0.65 V, a time point that landed inside the band passed an unknown clk
    into the kit's flop models, and every logic output went to the bridge's mid level. Both thresholds are now 0.6 V.
 
+Supply current over the plan
+   The supply bench reads 51.1 uA at typical, 3.3 V and 25 degC, against the plan's 40 uA and the 40 uA stretch row
+   (the 100 uA limit is met). Against the plan's budget (architecture, supply current row): the analog macro with
+   ott_gate_sync draws 35.3 uA with the ring running against 27 uA, the ripple counter 9.8 uA at 99 MHz against
+   7 uA, and ott_control 6.0 uA through the gate (1.3 uA idle) against 6 uA. The analog share is not yet split by
+   block, so which of regulator, bias, reference, ring and synchroniser is over its budget is open.
+
 Benches
 -------
 
