@@ -75,8 +75,12 @@ Supply current over the plan
    The supply bench reads 51.1 uA at typical, 3.3 V and 25 degC, against the plan's 40 uA and the 40 uA stretch row
    (the 100 uA limit is met). Against the plan's budget (architecture, supply current row): the analog macro with
    ott_gate_sync draws 35.3 uA with the ring running against 27 uA, the ripple counter 9.8 uA at 99 MHz against
-   7 uA, and ott_control 6.0 uA through the gate (1.3 uA idle) against 6 uA. The analog share is not yet split by
-   block, so which of regulator, bias, reference, ring and synchroniser is over its budget is open.
+   7 uA, and ott_control 6.0 uA through the gate (1.3 uA idle) against 6 uA. A copy of the supply bench's analog
+   run with a 0 V source in each block's supply (an analysis deck, not committed; 2026-12-23) splits the 35.3 uA
+   as: ring 12.0 (plan 6), ott_gate_sync 6.1 (6), reference with the trim mirror 5.6 (4), regulator with its bleed
+   7.2 (7), bias 2.6 (2), supply-good 1.6 (2), level shifter 0.25. The ring is the block over its budget: 12 uA at
+   99 MHz and 1.2 V is about 100 fF switched a cycle, its stages and the output buffer with the osc wire and the
+   synchroniser's clock pins. Not fixed in this cut.
 
 Benches
 -------
