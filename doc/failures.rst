@@ -113,6 +113,13 @@ System bench over its time-out
    ring_en to the end of the conversion, about 15 us of ring at 110 MHz on about 210 MOS. The start now follows
    ready by 300 ns, as firmware does, and the run ends right after done.
 
+XSPICE bridges tighten the step control
+   With the d_cosim logic and its bridges in the system deck, ngspice lowers trtol from 7 to 1 for the whole
+   circuit, so the system bench took 52 minutes of CPU at typical and 65 at slow. ``set xtrtol=7`` keeps the
+   default that every other bench uses: 29.5 and 33.3 minutes. The ring's frequency in that bench moved from 99.6
+   to 98.9 MHz at typical, toward the trim bench's 99.35 MHz at the same codes, and the count error stays under
+   0.25 counts at every corner.
+
 Running-ring tone with the counter counting
    With the transistor counter counting, the tone runs of the regulator loop stopped with 'timestep too small' a few
    ring edges after the counter started, and a tone pair over one crossover period would cost about 80 minutes of

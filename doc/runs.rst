@@ -20,7 +20,7 @@ trim benches are over their budgets, and the run as a whole is over its aim (see
      - Note
    * - system
      - 10 min
-     - 52 min (38 min at fast, where the ring runs at 41 MHz; 65 min at slow, at 118 MHz and 51 us)
+     - 29.5 min (16.3 min at fast, where the ring runs at 41 MHz; 33.3 min at slow, at 118 MHz)
      - the ring runs about 14 us (6.4 us to ready, then the conversion) on about 210 MOS
    * - supply
      - 15 min
@@ -52,17 +52,16 @@ trim benches are over their budgets, and the run as a whole is over its aim (see
      -
 
 With ten mismatch samples of trim, start-up and supply-good and three corners of the rest, the whole run is about
-390 CPU-minutes (system 155, trim 152, ldo_loop about 30, supply 28, the rest under 10), well over the 200-minute
-aim. On the 8-core machine here the run takes a little over an hour, set by the system bench at slow. A 2-core CI
-machine would need over three hours, so the trim readings and the system bench are the items to shorten next.
+300 CPU-minutes (system 79, trim 152, ldo_loop about 30, supply 28, the rest under 10), over the 200-minute aim.
+On the 8-core machine here the trim bench's ten mismatch samples set the run's length. A 2-core CI machine would
+need about two and a half hours, so the trim readings are the item to shorten next.
 
 Figures by bench
 ----------------
 
 System bench (10 us ramp from 0 V, ott_counter and ott_control as mapped gates under Icarus, a fast conversion
-started 300 ns after ready). Typical and fast are from the sign-off run of ``.ci/run`` on a clean clone on
-2026-12-22, with the run ending at 49.7 us; slow is from ``signoff sim signoff/ott.toml system --corner slow`` on
-2026-12-23, with the run ending at 51 us as committed (65 minutes of CPU):
+started 300 ns after ready), from ``signoff sim signoff/ott.toml system --corner CORNER`` on 2026-12-23, sources as
+committed (run ending at 51 us, trtol kept at 7):
 
 .. list-table::
    :header-rows: 1
@@ -72,19 +71,23 @@ started 300 ns after ready). Typical and fast are from the sign-off run of ``.ci
      - slow
      - fast
    * - system.count_error (max 2)
-     - 0.32
-     - 0.33
-     - 0.82
+     - 0.05
+     - 0.24
+     - 0.14
+   * - system.count
+     - 633
+     - 756
+     - 263
    * - system.done_us (max 8)
      - 7.00
      - 7.00
      - 7.00
    * - system.freq_mhz
-     - 99.6
-     - 117.9
-     - 41.4
+     - 98.9
+     - 118.2
+     - 41.1
    * - system.ring_en_cycles, ready_cycles
-     - 255.4, 319.4
+     - 255.5, 319.5
      - 255.3, 319.3
      - 255.8, 319.8
    * - system.releases (exactly 1)
@@ -98,11 +101,19 @@ started 300 ns after ready). Typical and fast are from the sign-off run of ``.ci
    * - system.vcore_dip_v at the ring's start
      - 0.060
      - 0.060
-     - 0.049
+     - 0.050
    * - system.ref_drift_pct (max 0.1)
-     - 0.0001
-     - 0.0001
-     - 0.013
+     - 0.0007
+     - 0.0006
+     - 0.0032
+   * - system.rail_ua: rail current while counting, logic under Icarus
+     - 34.9
+     - 34.6
+     - 29.8
+   * - CPU minutes
+     - 29.5
+     - 33.3
+     - 16.3
 
 At slow the 2.7 V rail brings supply-good at 11.0 us and ready at 42.9 us, so done rises at 50.2 us; the run
 therefore ends at 51 us. The cycle counts run from supply-good in the vcore domain, and the reset synchroniser takes the first two edges.

@@ -45,9 +45,9 @@ are not met yet stand in `signoff/pending` with their reasons.
 
 | Figure | Plan target | Limit | Result, typical | Run |
 |---|---|---|---|---|
-| Count error, fast range | under 2 counts | 2 counts | 0.32 counts (count 638) | system, typical |
+| Count error, fast range | under 2 counts | 2 counts | 0.05 counts (count 633) | system, typical |
 | Done after start, fast range | 7.3 us | 8 us | 7.0 us | system, typical |
-| Oscillator frequency at 25 degC, trimmed | about 100 MHz | below 200 MHz | 99.6 MHz | system, typical |
+| Oscillator frequency at 25 degC, trimmed | about 100 MHz | below 200 MHz | 98.9 MHz | system, typical |
 | Supply current, 3.3 V, 25 degC | about 40 uA | 100 uA (stretch 40 uA) | 51.1 uA | supply, typical |
 | Error after trim, -20 to 110 degC | 1.5 degC | 3 degC | 2.8 degC (17.4 at slow) | trim, typical and slow |
 | Regulator phase margin | 55 degrees | 50 degrees | 58.7 degrees | ldo_loop, typical |
