@@ -120,6 +120,15 @@ XSPICE bridges tighten the step control
    to 98.9 MHz at typical, toward the trim bench's 99.35 MHz at the same codes, and the count error stays under
    0.25 counts at every corner.
 
+Ring frequency not converged in the time step
+   The trim bench's reading at 25 degC (typical, rtrim 4, itrim 6, reltol 1e-4) moves with the largest step: 99.35,
+   99.93 and 100.29 MHz at 0.25, 0.1 and 0.05 ns with gear, 99.59 and 100.25 MHz at 0.25 and 0.1 ns with
+   trapezoidal steps, and 98.95 MHz at reltol 1e-3 (single decks copied from the trim bench, 2026-12-23). The
+   0.9 % between 0.25 and 0.05 ns is about 2 degC of the ring's temperature slope. The trim bench takes every
+   reading with the same step, so much of it cancels in the two-point trim, but the system bench, whose step is
+   free, runs the same part at 98.9 MHz and reads 26.1 degC at 25 degC (``make convert``). A convergence study of
+   step and method across temperature is open (signoff/pending, step_convergence).
+
 Running-ring tone with the counter counting
    With the transistor counter counting, the tone runs of the regulator loop stopped with 'timestep too small' a few
    ring edges after the counter started, and a tone pair over one crossover period would cost about 80 minutes of

@@ -67,6 +67,10 @@ One fast conversion at the typical corner, printing the count and the temperatur
 
     make convert
 
+At 25 degC it prints count 633 and 26.13 degC (run of 2026-12-23). The 1.1 degC is mostly the system bench's free
+time step against the trim bench's fixed one: the ring's simulated frequency is not yet converged in the step
+(`doc/failures.rst`, step_convergence in `signoff/pending`).
+
 The tests (the trim package's tests, then the whole sign-off run):
 
     make test
