@@ -180,7 +180,7 @@ def flop_states(netlist):
         words = line.split()
         if [word.lower() for word in words[:2]] == [".subckt", "ott_control"]:
             inside = True
-        elif inside and words[0].lower() == ".ends":
+        elif inside and words and words[0].lower() == ".ends":
             break
         elif inside and words and words[-1] == "sg13g2_dfrbpq_1":
             level = 1.2 if words[1] in high else 0.0
