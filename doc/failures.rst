@@ -72,7 +72,8 @@ Logic outputs unknown under d_cosim
    into the kit's flop models, and every logic output went to the bridge's mid level. Both thresholds are now 0.6 V.
 
 Supply current over the plan
-   The supply bench reads 51.1 uA at typical, 3.3 V and 25 degC, against the plan's 40 uA and the 40 uA stretch row
+   The supply bench reads 51.1 uA at typical, 3.3 V and 25 degC (schematic, ``signoff sim signoff/ott.toml supply
+   --corner typical``, 2026-12-23), against the plan's 40 uA and the 40 uA stretch row
    (the 100 uA limit is met). Against the plan's budget (architecture, supply current row): the analog macro with
    ott_gate_sync draws 35.3 uA with the ring running against 27 uA, the ripple counter 9.8 uA at 99 MHz against
    7 uA, and ott_control 6.0 uA through the gate (1.3 uA idle) against 6 uA. A copy of the supply bench's analog
@@ -116,7 +117,8 @@ System bench over its time-out
 XSPICE bridges tighten the step control
    With the d_cosim logic and its bridges in the system deck, ngspice lowers trtol from 7 to 1 for the whole
    circuit, so the system bench took 52 minutes of CPU at typical and 65 at slow. ``set xtrtol=7`` keeps the
-   default that every other bench uses: 29.5 and 33.3 minutes. The ring's frequency in that bench moved from 99.6
+   default that every other bench uses: 29.5 and 33.3 minutes (schematic, ``signoff sim signoff/ott.toml system``
+   at each corner, 2026-12-23). The ring's frequency in that bench moved from 99.6
    to 98.9 MHz at typical, toward the trim bench's 99.35 MHz at the same codes, and the count error stays under
    0.25 counts at every corner.
 
@@ -133,7 +135,7 @@ Running-ring tone with the counter counting
    With the transistor counter counting, the tone runs of the regulator loop stopped with 'timestep too small' a few
    ring edges after the counter started, and a tone pair over one crossover period would cost about 80 minutes of
    CPU. The counter is static in the tone runs and the gate is closed, which is the idle state between
-   conversions. Counting adds about 7 uA of load, which raises the margin on the AC curve, but that is not measured.
+   conversions. Counting adds 9.8 uA of load (supply bench, ``doc/runs.rst``), which raises the margin on the AC curve, but that is not measured.
 
 System bench ends before done at slow
    The system bench ends at 49.7 us. At slow the 2.7 V rail brings supply-good at 11.0 us and ready at 42.9 us, so

@@ -57,7 +57,7 @@ The first cut sits near the plan in frequency and conversion time. Two figures a
 trim meets 3 degC at typical only, because one shared second-order curve cannot follow how the frequency curve
 changes shape between the corners (17.4 degC at slow and -20 degC, 4.4 degC at fast). The supply current is
 51.1 uA against the plan's 40 uA and the 40 uA stretch: the analog macro with the gate synchroniser draws 35.3 uA
-with the ring running (plan 27 uA; the ring alone 12 uA against 6), the transistor counter 9.8 uA at 99 MHz
+with the ring running (plan 27 uA; the ring alone 12 uA against 6, from the analysis copy in `doc/failures.rst`), the transistor counter 9.8 uA at 99 MHz
 (plan 7 uA) and the control logic 6.0 uA through the gate (plan 6 uA), from the supply bench in `doc/runs.rst`. The logic runs on a stiff 1.2 V source with its own solver settings, since ngspice
 stops on the kit's flops otherwise; `doc/failures.rst` has both cases.
 
@@ -67,7 +67,8 @@ One fast conversion at the typical corner, printing the count and the temperatur
 
     make convert
 
-At 25 degC it prints count 633 and 26.13 degC (run of 2026-12-23). The 1.1 degC is mostly the system bench's free
+At 25 degC it prints count 633 and 26.13 degC (schematic, `signoff sim signoff/ott.toml system --corner typical`,
+2026-12-23). The 1.1 degC is mostly the system bench's free
 time step against the trim bench's fixed one: the ring's simulated frequency is not yet converged in the step
 (`doc/failures.rst`, step_convergence in `signoff/pending`).
 
