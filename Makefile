@@ -24,6 +24,7 @@ build/cells/%.spice: cells/%.sch
 	@grep -qi '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 -include flow/synth.mk
+-include layout/layout.mk
 
 test: all pytest signoff
 
@@ -38,11 +39,12 @@ convert: all
 	signoff sim signoff/ott.toml system --corner typical
 	$(PYTHON) -m ott_thermometer.read build/signoff/ott.sim.system/spec/system/typical/run.log
 
-# Shared curvature k, fitted on the typical corner
+# Shared curvature k, fitted over the three corners at temperatures that the error row does not judge
+FIT_LOGS := $(foreach corner,typical slow fast,build/signoff/ott.sim.trim/spec/trim/$(corner)_fit_1.0/command.log)
+# The run misses the error row until the new k is in, so its status is left to write_curvature's own checks.
 curvature: all
-	signoff sim signoff/ott.toml trim --corner typical --samples 0
-	$(PYTHON) -m ott_thermometer.write_curvature build/signoff/ott.sim.trim/spec/trim/typical/command.log \
-		ott_thermometer/curvature.py
+	-signoff sim signoff/ott.toml trim --samples 0 --at fit=1
+	$(PYTHON) -m ott_thermometer.write_curvature $(FIT_LOGS) ott_thermometer/curvature.py
 
 clean:
 	rm -rf build

@@ -1,49 +1,69 @@
-* core_tc: sensing core alone on a 1.2 V source, oscillator frequency and supply current
+* core_tc: ring alone at a fixed starving current, frequency over temperature
 
-.param rcode=4 icode=8 vcore_level=1.2
-.param bit_high=1.2
+.param iring=2.5u
 
 * supply through a source resistance
-vsupply supply 0 pwl(0 0 100n {vcore_level})
+vsupply supply 0 1.2
 rsupply supply vcore 10
 
-* static trim codes
-vr0 r0drive 0 {bit_high*(rcode-2*floor(rcode/2))}
-vr1 r1drive 0 {bit_high*(floor(rcode/2)-2*floor(rcode/4))}
-vr2 r2drive 0 {bit_high*floor(rcode/4)}
-vi0 i0drive 0 {bit_high*(icode-2*floor(icode/2))}
-vi1 i1drive 0 {bit_high*(floor(icode/2)-2*floor(icode/4))}
-vi2 i2drive 0 {bit_high*(floor(icode/4)-2*floor(icode/8))}
-vi3 i3drive 0 {bit_high*floor(icode/8)}
-rr0 r0drive rtrim0 1k
-rr1 r1drive rtrim1 1k
-rr2 r2drive rtrim2 1k
-ri0 i0drive itrim0 1k
-ri1 i1drive itrim1 1k
-ri2 i2drive itrim2 1k
-ri3 i3drive itrim3 1k
+* fixed bias current in place of the mirror trim, 2.5 uA gives 10 uA a stage
+ibias vcore iin {iring}
 
-* enable once the reference has settled (about 2.5 us)
-ven endrive 0 pwl(0 0 2.5u 0 2.55u 1.2)
+* enable after the bias has settled
+ven endrive 0 pwl(0 0 20n 0 20.1n 1.2)
 ren endrive en 1k
 
-.include ../cells/ott_core.spice
-xcore vcore 0 en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
+xosc vcore 0 en iin osc ott_oscillator
 
 * osc load: wire plus one clock pin
 cwire osc 0 10f
 xload q qn osc d resetn vcore 0 sg13g2_dfrbp_1
-vd d 0 0
 rd d 0 1k
-vresetn resetdrive 0 0
-rreset resetdrive resetn 1k
+rreset resetn 0 1k
 
-.tran 0.1n 3.5u 0 0.25n
-.save v(osc) v(xcore.r1top) i(vsupply)
+.control
+save v(osc) i(vsupply)
 
-.meas tran edge_first when v(osc)=0.6 rise=1 td=3.0u
-.meas tran edge_last when v(osc)=0.6 rise=21 td=3.0u
-.meas tran freq_mhz param='20/(edge_last-edge_first)/1e6'
-.meas tran idd_ua avg par('-i(vsupply)*1e6') from=3.0u to=3.5u
-.meas tran vr1_mv avg par('v(xcore.r1top)*1e3') from=3.0u to=3.5u
+option temp=-20
+tran 0.1n 1.2u 0 0.25n
+meas tran edge_first when v(osc)=0.6 rise=1 td=0.6u
+meas tran edge_last when v(osc)=0.6 rise=21 td=0.6u
+meas tran idd avg i(vsupply) from=0.6u to=1.2u
+let freq_m20_mhz = 20/(edge_last-edge_first)/1e6
+let idd_m20_ua = -idd*1e6
+print freq_m20_mhz idd_m20_ua
+
+option temp=25
+tran 0.1n 1.2u 0 0.25n
+meas tran edge_first when v(osc)=0.6 rise=1 td=0.6u
+meas tran edge_last when v(osc)=0.6 rise=21 td=0.6u
+meas tran idd avg i(vsupply) from=0.6u to=1.2u
+let freq_25_mhz = 20/(edge_last-edge_first)/1e6
+let idd_25_ua = -idd*1e6
+print freq_25_mhz idd_25_ua
+set f25 = "$&freq_25_mhz"
+
+option temp=85
+tran 0.1n 1.2u 0 0.25n
+meas tran edge_first when v(osc)=0.6 rise=1 td=0.6u
+meas tran edge_last when v(osc)=0.6 rise=21 td=0.6u
+meas tran idd avg i(vsupply) from=0.6u to=1.2u
+let freq_85_mhz = 20/(edge_last-edge_first)/1e6
+let idd_85_ua = -idd*1e6
+print freq_85_mhz idd_85_ua
+set f85 = "$&freq_85_mhz"
+
+option temp=110
+tran 0.1n 1.2u 0 0.25n
+meas tran edge_first when v(osc)=0.6 rise=1 td=0.6u
+meas tran edge_last when v(osc)=0.6 rise=21 td=0.6u
+meas tran idd avg i(vsupply) from=0.6u to=1.2u
+let freq_110_mhz = 20/(edge_last-edge_first)/1e6
+let idd_110_ua = -idd*1e6
+print freq_110_mhz idd_110_ua
+
+* f/I from 25 to 85 C at the fixed current; plain variables outlive each run's plot
+let f_ratio_85_25 = $f85/$f25
+print f_ratio_85_25
+.endc
 .end

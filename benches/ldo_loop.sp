@@ -21,20 +21,20 @@ xldo vdda 0 vref nbias vcore ott_ldo
 .param tone_amp=0 tone_freq=1e6
 vloop xldo.feedback vcore dc 0 ac 1 sin(0 {tone_amp} {tone_freq})
 
-* typical trim, rtrim=3 and itrim=8
-vrt0 rt0src 0 1.2
+* typical trim, rtrim=4 and itrim=4
+vrt0 rt0src 0 0
 rrt0 rt0src rtrim0 1k
-vrt1 rt1src 0 1.2
+vrt1 rt1src 0 0
 rrt1 rt1src rtrim1 1k
-vrt2 rt2src 0 0
+vrt2 rt2src 0 1.2
 rrt2 rt2src rtrim2 1k
 vit0 it0src 0 0
 rit0 it0src itrim0 1k
 vit1 it1src 0 0
 rit1 it1src itrim1 1k
-vit2 it2src 0 0
+vit2 it2src 0 1.2
 rit2 it2src itrim2 1k
-vit3 it3src 0 1.2
+vit3 it3src 0 0
 rit3 it3src itrim3 1k
 
 * conversion controls

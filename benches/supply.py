@@ -91,12 +91,12 @@ echo "count = $&count"
 """
 
 TRIM = """
-* trim record of the typical part (rtrim 4, itrim 6)
+* trim record of the typical part (rtrim 4, itrim 4)
 vrt0 rtrim0 0 0
 vrt1 rtrim1 0 0
 vrt2 rtrim2 0 1.2
 vit0 itrim0 0 0
-vit1 itrim1 0 1.2
+vit1 itrim1 0 0
 vit2 itrim2 0 1.2
 vit3 itrim3 0 0
 """

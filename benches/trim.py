@@ -18,6 +18,7 @@ from ott_thermometer.trim import DESIGN_RATIO, PROBE_ITRIM, PROBE_RTRIM, TARGET_
 TRIM_RAIL = 3.3
 SUPPLY_RAILS = (2.7, 3.6)
 CHECK_TEMPERATURES = (-20.0, 0.0, 55.0, 110.0)
+FIT_TEMPERATURES = (-10.0, 40.0, 100.0)
 SUPPLY_TEMPERATURES = (-20.0, 110.0)
 FAST_GATE_S = 6.4e-6
 BIT_HIGH = 1.2
@@ -29,7 +30,7 @@ BIT_HIGH = 1.2
 ENABLE_S = 20e-9
 WINDOW_START_S = 1.35e-6
 WINDOW_CYCLES = 10
-WINDOW_S = 0.25e-6
+WINDOW_S = 0.35e-6
 MAX_STEP_S = 0.25e-9
 THRESHOLD_V = 0.6
 
@@ -164,11 +165,15 @@ def label(temperature, rail):
 
 def main():
     mismatch = bool(os.environ.get("SIGNOFF_SEED"))
+    # make curvature: readings for the shared k in place of the supply readings
+    fit = bool(os.environ.get("SIGNOFF_FIT"))
     bench = Bench()
 
     # first pair at the probe codes
     f25, f85 = bench.run([("probe_25", 25.0, PROBE_RTRIM, PROBE_ITRIM, TRIM_RAIL),
                           ("probe_85", 85.0, PROBE_RTRIM, PROBE_ITRIM, TRIM_RAIL)])
+    if fit:
+        print("curvature readings at " + ", ".join(f"{t:g}" for t in FIT_TEMPERATURES) + " C, no supply readings")
     print(f"probe: rtrim {PROBE_RTRIM} itrim {PROBE_ITRIM}, f25 {f25:.6e} Hz, f85 {f85:.6e} Hz")
 
     # codes, then the record at those codes
@@ -181,7 +186,9 @@ def main():
 
     # checks at the trim rail, then both rail ends at both temperature ends
     conditions = [(temperature, TRIM_RAIL) for temperature in CHECK_TEMPERATURES]
-    if not mismatch:
+    if fit:
+        conditions += [(temperature, TRIM_RAIL) for temperature in FIT_TEMPERATURES]
+    elif not mismatch:
         conditions += [(temperature, rail) for temperature in SUPPLY_TEMPERATURES for rail in SUPPLY_RAILS]
     jobs = [(f"check_{label(*condition)}", *condition[:1], rtrim, itrim, condition[1]) for condition in conditions]
     readings = dict(zip(conditions, bench.run(jobs)))
@@ -214,7 +221,7 @@ def main():
         print(f"error_{temperature:g}_c".replace("-", "m") + f" = {error:.4f}")
     print(f"error_c = {abs(worst(list(errors.values()))):.4f}")
 
-    if not mismatch:
+    if not mismatch and not fit:
         shifts = [reading(readings[temperature, SUPPLY_RAILS[1]], record, curvature.K)
                   - reading(readings[temperature, SUPPLY_RAILS[0]], record, curvature.K)
                   for temperature in SUPPLY_TEMPERATURES]

@@ -59,6 +59,34 @@ Shared curvature over the corners (error row, first attempt)
    its own curvature (83.40, 83.05, 80.32 and 78.44 MHz at -20, 25, 85 and 110 degC on a fixed 2.2 uA), and the
    voltage across R1 steepens from -0.76 to -1.36 mV/degC from cold to hot. A curvature redesign is the next step.
 
+Plain stages with linear loads (error row, second attempt)
+   The first cut's ring loaded each node with the next gate and a few fF of wire, so its f/I changed shape
+   between the corners. Three plain starved stages with 37.5 fF cap_cmim nodes and 1:4 bias mirrors still left
+   f/I (85 over 25 degC, fixed 10 uA a stage) at 1.044, 1.070 and 1.014 at typical, slow and fast, and the core
+   on a 1.2 V source read up to 16 degC off at typical with one k fitted over the corners. A plain stage releases
+   at the next device's on-voltage on each edge, so the thresholds stay in the period. The stages now drive the
+   next switches through a two-inverter sense buffer, so each node swings from rail to rail at the starving
+   current and the rising and falling times add up to C vcore / I whatever the trip point is.
+
+Weak-inversion bias mirrors in the ring (error row, third attempt)
+   With sense buffers the reading still missed the row by 0.5 degC (3.5 degC at slow and -20 degC, -3.4 degC at
+   110 degC) because f/I rose 2.9 % from 25 to 85 degC at a fixed current, which the second-order curve cannot
+   follow. The 1:4 bias mirrors of the ring ran in weak inversion at L = 1 um with unequal drain voltages, and
+   their ratio grew 3 % (NMOS) and 5 % (PMOS) from 25 to 110 degC. The bias diodes now run in strong inversion
+   (0.5/2 um NMOS, 1.5/2 um PMOS), the PMOS diode is fed by a copy of the NMOS diode at the same drain voltage,
+   and f/I rises 2.5 %. The core on a 1.2 V source then reads within 2.4 degC at the three corners with one k.
+   All three figures are from analysis decks of the core alone at rtrim 0, 4 and 7 (not committed, 2026-12-23).
+
+Starver kickback on the bias
+   Starvers of L = 4 um without decoupling ran the ring at 190 MHz instead of 70 MHz, because each switch edge
+   couples the starver's drain swing into its gate. Both bias nodes now carry 600 fF of cap_cmim.
+
+Mirror-trim switches out of headroom
+   The strong-inversion bias diode sits at 0.6 to 0.75 V, so the NMOS series switches of the trim units and the
+   ring's enable switch, with their gates at 1.2 V, no longer conducted at slow and -20 degC. The frequency at
+   rtrim 7 rose from -20 to 40 degC and then fell. The unit gates are now switched between pbias and vcore, so
+   no switch sits in the current path, and the enable switch is gone (MNOFF holds the bias off when stopped).
+
 Logic
 -----
 

@@ -2,22 +2,22 @@
 
 from .conversion import TRIM_HIGH_C, TRIM_LOW_C, _finite
 
-FIXED_UNITS = 16
+FIXED_UNITS = 14
 ITRIM_MAX = 15
 RTRIM_MAX = 7
 
 # Trim targets and the codes of the first reading pair
-TARGET_HZ = 100e6
-DESIGN_RATIO = 0.730
+TARGET_HZ = 60e6
+DESIGN_RATIO = 0.801
 PROBE_RTRIM = 4
 PROBE_ITRIM = 6
 
 # Reference current against rtrim at 25 C, relative to code 4, typical corner (0.0 is code 0)
 RTRIM_CURRENT = (0.850, 0.8838, 0.9196, 0.9589, 1.0, 1.046, 1.0953, 1.1499)
 
-# f(85 C)/f(25 C) gained by one rtrim step. The slope is 0.0020 to 0.0043 across the
+# f(85 C)/f(25 C) gained by one rtrim step. The slope is 0.0025 to 0.0048 across the
 # corners, so a prediction a few codes away can be off by one code.
-RTRIM_RATIO_STEP = 0.0026
+RTRIM_RATIO_STEP = 0.0033
 
 
 def _code(name, code, highest):
@@ -73,13 +73,19 @@ def choose_itrim(f25, target_hz, at_code=0):
 
 def fit_curvature(points, record):
     """Least-squares k of T = 25 + 60 (x + k x (x - 1)) over (temperature, frequency) points."""
+    return fit_shared_curvature([(points, record)])
+
+
+def fit_shared_curvature(parts):
+    """One least-squares k over several parts; parts holds (points, record) pairs."""
     numerator = denominator = 0.0
-    for temperature, f in points:
-        temperature, f = _finite("temperature", temperature), _finite("frequency", f)
-        x = (f - record.f25) / (record.f85 - record.f25)
-        basis = (TRIM_HIGH_C - TRIM_LOW_C) * x * (x - 1)
-        numerator += basis * (temperature - TRIM_LOW_C - (TRIM_HIGH_C - TRIM_LOW_C) * x)
-        denominator += basis * basis
+    for points, record in parts:
+        for temperature, f in points:
+            temperature, f = _finite("temperature", temperature), _finite("frequency", f)
+            x = (f - record.f25) / (record.f85 - record.f25)
+            basis = (TRIM_HIGH_C - TRIM_LOW_C) * x * (x - 1)
+            numerator += basis * (temperature - TRIM_LOW_C - (TRIM_HIGH_C - TRIM_LOW_C) * x)
+            denominator += basis * basis
     if denominator == 0:
         raise ValueError("no point away from the trim temperatures, so k is not defined")
     return numerator / denominator

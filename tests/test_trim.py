@@ -1,6 +1,7 @@
 import pytest
 
-from ott_thermometer import (TrimRecord, choose_itrim, choose_rtrim, fit_curvature, predict_f25, predict_ratios,
+from ott_thermometer import (TrimRecord, choose_itrim, choose_rtrim, fit_curvature, fit_shared_curvature, predict_f25,
+                             predict_ratios,
                              reading, slope, worst)
 from ott_thermometer.trim import RTRIM_CURRENT, RTRIM_RATIO_STEP
 
@@ -26,18 +27,18 @@ def test_rtrim_bad_input_fails():
 
 
 def test_itrim_from_unit_ratio():
-    # 16 units give 80 MHz, so 100 MHz wants 20 units
-    assert choose_itrim(80e6, 100e6) == 4
-    assert choose_itrim(64e6, 100e6) == 9
+    # 14 units give 70 MHz, so 100 MHz wants 20 units
+    assert choose_itrim(70e6, 100e6) == 6
+    assert choose_itrim(56e6, 100e6) == 11
     assert choose_itrim(100e6, 100e6) == 0
 
 
 def test_itrim_read_at_another_code():
     # 110 MHz at 22 units is 5 MHz a unit, so 100 MHz wants 20 units
-    assert choose_itrim(110e6, 100e6, at_code=6) == 4
-    # 75 MHz at 24 units wants 32 units
-    assert choose_itrim(75e6, 100e6, at_code=8) == 15
-    assert choose_itrim(120e6, 100e6, at_code=8) == 4
+    assert choose_itrim(110e6, 100e6, at_code=8) == 6
+    # 66 MHz at 22 units wants 33 units, one beyond the top code
+    assert choose_itrim(66e6, 100e6, at_code=8) == 15
+    assert choose_itrim(132e6, 100e6, at_code=8) == 3
 
 
 def test_itrim_bad_code_fails():
@@ -97,6 +98,19 @@ def test_curvature_recovers_known_k():
         points.append((reading(f, RECORD, 0.15), f))
     assert fit_curvature(points, RECORD) == pytest.approx(0.15, abs=1e-9)
     assert fit_curvature(list(reversed(points)), RECORD) == pytest.approx(0.15, abs=1e-9)
+
+
+def test_shared_curvature_over_parts():
+    slow = TrimRecord(rtrim=0, itrim=12, f25=60e6, f85=52e6)
+    parts = [([(reading(f, record, -0.2), f) for f in frequencies], record)
+             for record, frequencies in ((RECORD, (110e6, 95e6, 75e6)), (slow, (64e6, 56e6, 50e6)))]
+    assert fit_shared_curvature(parts) == pytest.approx(-0.2, abs=1e-9)
+    assert fit_shared_curvature(list(reversed(parts))) == pytest.approx(-0.2, abs=1e-9)
+
+    # parts that disagree give a k between their own
+    bent = ([(reading(f, slow, 0.1), f) for f in (64e6, 56e6, 50e6)], slow)
+    shared = fit_shared_curvature([parts[0], bent])
+    assert -0.2 < shared < 0.1
 
 
 def test_curvature_needs_points_off_the_trim_temperatures():
