@@ -12,7 +12,7 @@ LOGIC_NETLISTS := $(LOGIC:%=build/logic/%.spice)
 
 .PHONY: all cells logic test pytest signoff convert curvature clean
 
-all: cells logic
+all: cells logic build/layout/ott_core.gds
 
 cells: $(CELL_NETLISTS)
 logic: $(LOGIC_NETLISTS)
@@ -31,8 +31,9 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, and the target fails if any of them fails
 signoff: all
-	signoff run signoff/ott.toml
+	status=0; for config in signoff/ott.toml signoff/core.toml; do signoff run $$config || status=1; done; exit $$status
 
 # One fast conversion at typical, read as a temperature
 convert: all
@@ -45,6 +46,30 @@ FIT_LOGS := $(foreach corner,typical slow fast,build/signoff/ott.sim.trim/spec/t
 curvature: all
 	-signoff sim signoff/ott.toml trim --samples 0 --at fit=1
 	$(PYTHON) -m ott_thermometer.write_curvature $(FIT_LOGS) ott_thermometer/curvature.py
+
+# Process crossings, run once outside CI
+CROSSINGS := slow_low_passives fast_high_passives slow_fast fast_slow fast_low_rail slow_high_rail
+CROSSING_BENCHES := startup supply_good core_tc trim
+
+# The next sim of a bench empties its run folder, so each table is copied as the run ends.
+# A failed run is listed in build/crossings/failed and the rest go on.
+define crossing_run
+-signoff sim benches/crossings.toml $(2) --corner $(1) --samples 0 > build/crossings/$(1)/$(2).log 2>&1; \
+	status=$$?; cat build/crossings/$(1)/$(2).log; \
+	cp build/signoff/crossings.sim.$(2)/spec/table.md build/crossings/$(1)/$(2).table.md 2>/dev/null; \
+	cp build/signoff/crossings.sim.$(2)/spec/values.csv build/crossings/$(1)/$(2).values.csv 2>/dev/null; \
+	[ $$status -eq 0 ] || { echo "$(1) $(2): exit $$status" >> build/crossings/failed; exit $$status; }
+
+endef
+
+.PHONY: crossings
+
+crossings: cells
+	rm -rf build/crossings
+	mkdir -p $(CROSSINGS:%=build/crossings/%)
+	$(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(call crossing_run,$(corner),$(bench))))
+	@if [ -s build/crossings/failed ]; then echo "Failed crossing runs:"; cat build/crossings/failed; \
+	else echo "Every crossing run finished"; fi
 
 clean:
 	rm -rf build

@@ -152,14 +152,15 @@ alterparam tone_freq=$&tone_freq
 alterparam ring_start=$&ring_start
 alterparam tone_amp=2m
 reset
-tran 1n $stop_time 0 10n
+* A 10 ns step cap stalled 0.2 us after the ring started ('timestep too small' at vdda); 0.25 ns runs clean.
+tran 1n $stop_time 0 0.25n
 set run_tone = $curplot
 linearize v(vcore) v(xldo.feedback) i(vsense)
 set grid_tone = $curplot
 
 alterparam tone_amp=0
 reset
-tran 1n $stop_time 0 10n
+tran 1n $stop_time 0 0.25n
 set run_quiet = $curplot
 linearize v(vcore) v(xldo.feedback) i(vsense)
 set grid_quiet = $curplot

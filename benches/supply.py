@@ -41,7 +41,8 @@ cload_sgood sgood 0 3f
 
 .control
 save v(gclk) i(vrail)
-tran 50n {stop}
+* The free step stalled a few edges after the ring started ('timestep too small' at vdda), so the step is capped.
+tran 50n {stop} 0 0.25n
 meas tran rail_avg avg i(vrail) from={gate_open} to={gate_close}
 let analog_ua = -rail_avg * 1e6
 echo "analog_ua = $&analog_ua"

@@ -70,10 +70,10 @@ save v(vdda) v(vcore) v(sgood) v(ring_en) v(gate) v(start) v(ready) v(done) v(xs
 + v(xsensor.xcore.r1top) i(vrail)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14)
-* The step is left free, so it grows while the ring is stopped and the ring's edges set it once it runs.
+* The free step stalled 0.3 us after the ring started ('timestep too small'), so the step is capped at 1 ns.
 * ngspice drops trtol to 1 when a circuit holds XSPICE devices; xtrtol keeps the default of 7, as in the other benches.
 set xtrtol=7
-tran 20n 51u
+tran 20n 51u 0 1n
 
 * power-up sequence
 meas tran tsgood when v(sgood)=0.6 rise=1

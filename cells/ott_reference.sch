@@ -56,18 +56,6 @@ C {sg13g2_pr/cap_cmim.sym} 800 450 0 0 {name=C4 model=cap_cmim w=32u l=32u m=1 s
 C {lab_pin.sym} 800 420 0 0 {name=l33 lab=drain1}
 C {lab_pin.sym} 800 480 0 0 {name=l34 lab=vssa}
 T {C4: 1.5 pF dominant pole of the loop} 740 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 450 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 420 0 0 {name=l35 lab=drain1}
-C {lab_pin.sym} 1100 480 0 0 {name=l36 lab=vssa}
-T {C1: wire load} 1040 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 450 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 420 0 0 {name=l37 lab=r1top}
-C {lab_pin.sym} 1400 480 0 0 {name=l38 lab=vssa}
-T {C2: wire load} 1340 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 450 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1700 420 0 0 {name=l39 lab=pbias}
-C {lab_pin.sym} 1700 480 0 0 {name=l40 lab=vssa}
-T {C3: wire load} 1640 500 0 0 0.2 0.2 {}
 C {iopin.sym} 60 -400 0 0 {name=p0 lab=vcore}
 C {iopin.sym} 60 -370 0 0 {name=p1 lab=vssa}
 C {iopin.sym} 60 -340 0 0 {name=p2 lab=r1top}

@@ -38,10 +38,6 @@ C {lab_pin.sym} 220 420 0 1 {name=l18 lab=seg1}
 C {lab_pin.sym} 220 480 0 1 {name=l19 lab=vssa}
 C {lab_pin.sym} 220 450 0 1 {name=l20 lab=vssa}
 T {S1: on-resistance under 1 % of one unit} 140 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 450 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 420 0 0 {name=l21 lab=seg4}
-C {lab_pin.sym} 500 480 0 0 {name=l22 lab=vssa}
-T {C1: wire load} 440 500 0 0 0.2 0.2 {}
 C {iopin.sym} 60 -400 0 0 {name=p0 lab=r1top}
 C {iopin.sym} 60 -370 0 0 {name=p1 lab=vssa}
 C {ipin.sym} 60 -340 0 0 {name=p2 lab=rtrim0}

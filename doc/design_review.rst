@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed by reading before any circuit was drawn. A second revision followed the first simulations,
 which showed what transistor-level logic costs in ngspice, and took in three cases from a second reading of the plan
-(R1 to R3). Each row gives the failing case, its severity, what the design does about it and the bench or run that
+(R1 to R3). A third revision followed the first runs at the three corners (M1 to M5), and a fresh reading of it
+added findings 19 to 22. Each row gives the failing case, its severity, what the design does about it and the bench or run that
 covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
 
 .. list-table::
@@ -128,3 +129,54 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
        it polls done.
      - Logic bench with back-to-back conversions that change range (not built yet, pending). The change was run in
        Icarus on the RTL and the mapped netlist.
+   * - M1
+     - The first cut's ring changes its f/I shape between corners (0.947, 0.996 and 0.923 from 25 to 85 degC), so one
+       shared k leaves 17.4 degC at slow and -20 degC.
+     - high
+     - Linear cap_cmim node loads with sense buffers, so each node swings rail to rail at the starving current, about
+       60 MHz. k is fitted over the three corners at -10, 40 and 100 degC (``make curvature``).
+     - ``trim.error_c`` at every corner; ``core_tc.f_ratio_85_25``.
+   * - M2
+     - The R1 trim pins at both ends over the corners, since its range moves f85/f25 far less than the corner spread.
+     - medium
+     - R1 covers the typical part and its mismatch. The corners that pin a code are shown to meet the error row.
+     - Trim bench codes at every corner and sample.
+   * - M3
+     - The ring's frequency moved 0.9 % between a 0.25 ns and a 0.05 ns largest step, about 2 degC.
+     - high
+     - The trim bench runs at trtol 1, where halving the 0.25 ns step moves f by 0.03 %.
+     - Step study in ``doc/failures.rst``.
+   * - M4
+     - The running-ring margin is taken with the counter static, while the row names the oscillator and counter as the
+       load.
+     - medium
+     - The first ripple stages as transistors counting, the rest as their clock pin load.
+     - ``ldo_loop`` (still with the counter static, pending).
+   * - M5
+     - The supply-good inverters and the level shifter's hv devices see up to 3.6 V on their gates against 3.3 V.
+     - medium
+     - A clamped local supply or a current-mode output, or each such device listed.
+     - Not done yet (pending).
+   * - 19
+     - Linear loads alone leave both trip points in a plain stage's period, and they move 1 to 2.5 mV/K.
+     - high
+     - Sense buffers drive each stage's switches, so the rising and falling ramps add up to C vcore / I. The plain
+       stage was tried first and read 16 degC off (``doc/failures.rst``).
+     - ``core_tc.f_ratio_85_25`` at every corner and crossing; ``trim.error_c``.
+   * - 20
+     - Widening R1 to bring the fast corner onto the typical ratio needs a 3.7:1 current range, beyond the mirror trim,
+       and slows the slow corner under the slope floor.
+     - high
+     - R1 is kept to the typical part and its mismatch.
+     - Trim bench codes and error at every corner and sample; crossings. M1's inversion coefficient at every code is
+       not checked yet (pending).
+   * - 21
+     - The CPU table was under-added and missed the runs without the ring, the model fault and the drawn checks.
+     - medium
+     - Runs without the ring priced by clk cycles, the drawn core and the faults priced.
+     - CPU times in ``doc/runs.rst``.
+   * - 22
+     - With only the leaves drawn, the nets between them are in no layout, LVS or extraction.
+     - medium
+     - ott_core is drawn whole with its leaves as subcells and is the drawn cell of both configurations.
+     - LVS and extraction of ott_core in ``signoff/core.toml``.

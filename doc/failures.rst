@@ -151,13 +151,13 @@ XSPICE bridges tighten the step control
    0.25 counts at every corner.
 
 Ring frequency not converged in the time step
-   The trim bench's reading at 25 degC (typical, rtrim 4, itrim 6, reltol 1e-4) moves with the largest step: 99.35,
-   99.93 and 100.29 MHz at 0.25, 0.1 and 0.05 ns with gear, 99.59 and 100.25 MHz at 0.25 and 0.1 ns with
-   trapezoidal steps, and 98.95 MHz at reltol 1e-3 (single decks copied from the trim bench, 2026-12-23). The
-   0.9 % between 0.25 and 0.05 ns is about 2 degC of the ring's temperature slope. The trim bench takes every
-   reading with the same step, so much of it cancels in the two-point trim, but the system bench, whose step is
-   free, runs the same part at 98.9 MHz and reads 26.1 degC at 25 degC (``make convert``). A convergence study of
-   step and method across temperature is open (signoff/pending, step_convergence).
+   The first cut's trim reading at 25 degC moved 0.9 % between a 0.25 ns and a 0.05 ns largest step. The
+   sense-buffered ring at 61.5 MHz (typical, rtrim 4, itrim 6, reltol 1e-4, gear) still moved 0.37 % and then
+   0.20 % at each halving from 0.25 ns, with hardly more CPU, so the local truncation tolerance and not the
+   step cap set the error. At trtol 1 the same reading gives 61.089 and 61.105 MHz at 0.25 and 0.125 ns (0.03 %),
+   for 35 % more CPU, so the trim bench runs at trtol 1 (decks copied from the trim bench, 2026-12-23).
+   The system bench keeps trtol 7 under its XSPICE devices, so its ring runs about 0.6 % fast against the
+   trim bench. Its count error compares the count with the same run's frequency and is not affected.
 
 Running-ring tone with the counter counting
    With the transistor counter counting, the tone runs of the regulator loop stopped with 'timestep too small' a few
