@@ -87,6 +87,13 @@ Mirror-trim switches out of headroom
    rtrim 7 rose from -20 to 40 degC and then fell. The unit gates are now switched between pbias and vcore, so
    no switch sits in the current path, and the enable switch is gone (MNOFF holds the bias off when stopped).
 
+Drawn ring at half the frequency
+   The first drawn core runs at 46 MHz at typical and the top codes, against 98 MHz on the schematic
+   (``signoff sim signoff/core.toml core_freq``, extracted and with ``--schematic``, 2026-12-23). Each ring and
+   sense node carries 20 to 35 fF of extracted wiring, mostly coupling between long neighbouring tracks, because
+   the three stages span about 110 um and sense3 runs back to stage 1. Not fixed yet: the ring needs a compact
+   stage-by-stage floorplan, and ott.toml keeps the schematic core until then.
+
 Logic
 -----
 
@@ -132,6 +139,18 @@ Transistor logic stalls on a stiff supply
    100 Gohm shunt and a 50 ps largest step; the control logic ran 83 cycles clean with KLU and trapezoidal steps at
    the sign-off reltol of 1e-4. The cause at device level is not known. The control run also starts four cycles
    before ready from an .ic preset of its flops, since 320 hold-off cycles cost over an hour of CPU.
+
+Stalls after the sense-buffered ring starts
+   With the new ring the system, supply and regulator-loop benches stopped with 'timestep too small' 0.2 to
+   0.3 us after ring_en (trouble node vdda), while the trim bench with its flop held in reset ran clean. The
+   regulator-loop tone runs run clean with a 0.25 ns step cap (10 ns stalled), and the system bench got past the
+   ring's start with a 1 ns cap or with trtol 1 (copies of the sign-off decks, 2026-12-23). The cause at device
+   level is not known. The benches now cap the step: 0.25 ns in the tone runs and the supply bench's analog run,
+   1 ns in the system bench. The system bench still stops at slow (38.9 us) and fast (35.6 us) with the 1 ns cap
+(``signoff sim signoff/ott.toml system --corner slow`` and ``fast``, 2026-12-23), so its rows stand open there.
+   The regulator-loop bench at slow now fails already at its operating point, with the ring stopped, where the
+   first cut passed. Each mirror-trim unit gate is passed from pbias by an NMOS with its gate at 1.2 V, which is
+   barely on at ss and -20 degC, so that node is suspected; it is not shown yet.
 
 Measure windows from expressions
    ngspice does not evaluate ``from=$&t-1u`` in a control-block measure, so the system bench's first run lost

@@ -5,8 +5,71 @@ Every figure here is from the schematic netlists (xschem leaves, the Yosys SPICE
 Each bench was run alone with ``signoff sim signoff/ott.toml BENCH --corner CORNER`` on 2026-12-22, one thread a
 simulation, on the sources as committed with this file. CPU time is the user time of that run on one core.
 
-CPU time
---------
+Third revision
+--------------
+
+The ring is now three sense-buffered stages on 37.5 fF cap_cmim loads, trimmed to about 60 MHz, and k is fitted
+over the three corners. The trim figures below are from ``make curvature`` on 2026-12-23 (``signoff sim
+signoff/ott.toml trim --samples 0 --at fit=1``, schematic, trtol 7), read with the k that it wrote
+(-0.170224). The sign-off run of ``.ci/run`` repeats them at trtol 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - rtrim, itrim
+     - 4, 6
+     - 0, 11
+     - 7, 2
+   * - f25, f85 (MHz)
+     - 61.47, 49.23
+     - 60.31, 50.94
+     - 60.62, 44.76
+   * - error at -20, 0, 55, 110 degC
+     - 0.42, -0.02, 0.12, -1.62
+     - 0.45, -0.36, 0.29, -1.96
+     - 2.16, 0.78, -0.14, -0.73
+   * - slope at 110 degC (kHz/degC, plan floor 200)
+     - 275
+     - 206
+     - 376
+   * - fast step at 110 degC (max 1 degC)
+     - 0.57
+     - 0.76
+     - 0.42
+   * - CPU minutes
+     - 7.8
+     - 9.2
+     - 9.5
+
+The ring alone at a fixed 2.5 uA bias (``signoff sim signoff/ott.toml core_tc --corner typical``) gives 62.0,
+63.2, 64.8 and 65.5 MHz at -20, 25, 85 and 110 degC, f/I from 25 to 85 degC of 1.025, in 70 s of CPU. The
+crossings are in ``doc/crossings.rst`` and the drawn core's own run in ``signoff/core.toml``
+(``signoff run signoff/core.toml``: DRC clean, LVS match, 2.8 CPU-minutes).
+
+The supply bench at typical (``signoff sim signoff/ott.toml supply --corner typical``, 15 CPU-minutes) reads
+48.5 uA from the rail: 37.5 uA for the analog macro with ott_gate_sync and the ring running, 5.0 uA for the
+transistor counter at 61 MHz (32 gated edges counted, no count error) and 6.0 uA for ott_control through the
+gate. The regulator loop at typical, from a copy of the sign-off deck with the 0.25 ns step cap (7.9
+CPU-minutes), has 63.5 degrees with the ring stopped at 0.46 MHz and 82.7 degrees with it running at 0.50 MHz,
+and vcore moves 0.079 mV from 2.7 to 3.6 V.
+
+The system bench at typical (``signoff sim signoff/ott.toml system --corner typical``, 1 ns step cap, 17.9
+CPU-minutes) counts 356 against 355.9 expected (0.08 counts), raises done 7.0 us after start, and runs the ring
+at 55.6 MHz. Supply-good rises at 9.18 us, ring_en and ready 255.5 and 319.5 clk cycles later, vcore peaks at
+1.238 V and dips 58 mV when the ring starts, and the reference drifts 0.0008 % from ready to the end of the
+conversion. At slow and fast the same bench stops with 'timestep too small' at 38.9 and 35.6 us.
+
+First cut
+---------
+
+The sections below are the first cut's runs (five plain stages at about 100 MHz) and no longer describe the ring.
+
+CPU time, first cut
+~~~~~~~~~~~~~~~~~~~
 
 The plan holds the whole sign-off run near 200 CPU-minutes, so that CI finishes on a 2-core machine. The system and
 trim benches are over their budgets, and the run as a whole is over its aim (see the last paragraph).
@@ -57,8 +120,8 @@ The sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 took 47 minutes o
 285 CPU-minutes, and ended SIGNOFF OPEN with the figures of this page. A 2-core CI machine would need about two
 and a half hours, so the trim readings are the item to shorten next.
 
-Figures by bench
-----------------
+Figures by bench, first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 System bench (10 us ramp from 0 V, ott_counter and ott_control as mapped gates under Icarus, a fast conversion
 started 300 ns after ready), from ``signoff sim signoff/ott.toml system --corner CORNER`` on 2026-12-23, sources as

@@ -39,27 +39,30 @@ second-order curve (package `ott_thermometer`). The macro runs from a 2.7 to 3.6
 
 ## Results
 
-Every figure below is from the schematic netlists (xschem leaves, the Yosys SPICE of the logic) in ngspice, from
-the sign-off run of `.ci/run` on a clean clone and the single-bench runs named in `doc/runs.rst`. No part is drawn yet, so no figure is from an extracted layout. The items that
-are not met yet stand in `signoff/pending` with their reasons.
+The figures below are from the schematic netlists (xschem leaves, the Yosys SPICE of the logic) in ngspice, from
+single-bench runs of `signoff sim signoff/ott.toml BENCH --corner CORNER` on 2026-12-23 on the sources of this
+commit, recorded in `doc/runs.rst`. The sensing core is drawn (`signoff/core.toml`: DRC clean, LVS match), but its
+ring runs at half the schematic's frequency, so the macro's benches still simulate the core from its schematic.
+The items that are not met yet stand in `signoff/pending` with their reasons.
 
-| Figure | Plan target | Limit | Result, typical | Run |
+| Figure | Plan target | Limit | Result | Run |
 |---|---|---|---|---|
-| Count error, fast range | under 2 counts | 2 counts | 0.05 counts (count 633) | system, typical |
-| Done after start, fast range | 7.3 us | 8 us | 7.0 us | system, typical |
-| Oscillator frequency at 25 degC, trimmed | about 100 MHz | below 200 MHz | 98.9 MHz | system, typical |
-| Supply current, 3.3 V, 25 degC | about 40 uA | 100 uA (stretch 40 uA) | 51.1 uA | supply, typical |
-| Error after trim, -20 to 110 degC | 1.5 degC | 3 degC | 2.8 degC (17.4 at slow) | trim, typical and slow |
-| Regulator phase margin | 55 degrees | 50 degrees | 58.7 degrees | ldo_loop, typical |
+| Error after trim, -20 to 110 degC | 1.5 degC | 3 degC | 1.6, 2.0 and 2.2 degC at typical, slow and fast | trim, `make curvature` |
+| Oscillator frequency at 25 degC, trimmed | about 60 MHz | below 200 MHz | 61.5 MHz | trim, typical |
+| Fast step at 110 degC | 0.78 degC | 1 degC | 0.57 to 0.76 degC | trim, all corners |
+| Supply current, 3.3 V, 25 degC | 42 uA | 100 uA (stretch 40 uA) | 48.5 uA | supply, typical |
+| Regulator phase margin, ring stopped and running | 55 degrees | 50 degrees | 63.5 and 82.7 degrees | ldo_loop, typical |
 | Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.248 V | startup, typical |
+| Count error, fast range | under 2 counts | 2 counts | 0.08 counts (count 356) | system, typical |
+| Done after start, fast range | 7.3 us | 8 us | 7.0 us | system, typical |
 
-The first cut sits near the plan in frequency and conversion time. Two figures are off the plan. The error after
-trim meets 3 degC at typical only, because one shared second-order curve cannot follow how the frequency curve
-changes shape between the corners (17.4 degC at slow and -20 degC, 4.4 degC at fast). The supply current is
-51.1 uA against the plan's 40 uA and the 40 uA stretch: the analog macro with the gate synchroniser draws 35.3 uA
-with the ring running (plan 27 uA; the ring alone 12 uA against 6, from the analysis copy in `doc/failures.rst`), the transistor counter 9.8 uA at 99 MHz
-(plan 7 uA) and the control logic 6.0 uA through the gate (plan 6 uA), from the supply bench in `doc/runs.rst`. The logic runs on a stiff 1.2 V source with its own solver settings, since ngspice
-stops on the kit's flops otherwise; `doc/failures.rst` has both cases.
+The ring is three current-starved stages, each loading its node with 37.5 fF of cap_cmim and driving the next
+stage's switches through a two-inverter sense buffer, so that its period is close to N C vcore / I at every
+corner. The error row is met at the three corners on the schematic, and at the six process crossings that run
+outside CI (`make crossings`, `doc/crossings.rst`). The supply current is 48.5 uA against the 40 uA stretch: the
+analog macro with the gate synchroniser draws 37.5 uA with the ring running, the transistor counter 5.0 uA at
+61 MHz and the control logic 6.0 uA through the gate. The whole-macro system bench stops with 'timestep too
+small' after the ring starts at slow and fast, so its rows stand open there (`doc/failures.rst`).
 
 ## Running it
 
@@ -67,16 +70,16 @@ One fast conversion at the typical corner, printing the count and the temperatur
 
     make convert
 
-At 25 degC it prints count 633 and 26.13 degC (schematic, `signoff sim signoff/ott.toml system --corner typical`,
-2026-12-23). The 1.1 degC is mostly the system bench's free
-time step against the trim bench's fixed one: the ring's simulated frequency is not yet converged in the step
-(`doc/failures.rst`, step_convergence in `signoff/pending`).
+The system bench runs at trtol 7 and the trim bench at trtol 1, so the reading carries the system bench's step
+error (step_convergence in `signoff/pending`).
 
 The tests (the trim package's tests, then the whole sign-off run):
 
     make test
 
-`make test` needs the sign-off tool `signoff` on the PATH, besides ngspice, xschem and Yosys. Only a run whose last
+`make test` needs the sign-off tool `signoff` on the PATH, besides ngspice, xschem, Yosys, Icarus, Magic, netgen
+and KLayout. It runs `signoff run` on both configurations, `signoff/ott.toml` (the macro) and `signoff/core.toml`
+(the drawn core). `make layout` draws the core and writes `doc/ott_core.png`; `make crossings` runs the crossings. Only a run whose last
 line is `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, and a run that
 fails only on those ends `SIGNOFF OPEN`.
 
@@ -90,4 +93,5 @@ fails only on those ends `SIGNOFF OPEN`.
 | benches/ | ngspice decks, and the trim search as one Python command bench |
 | ott_thermometer/ | trim choice and count-to-temperature conversion, tested in tests/ |
 | signoff/ | sign-off configuration, the locked limits copy and the open items |
-| doc/ | design review table, design failures, bench run records |
+| layout/ | Magic Tcl script of the drawn sensing core |
+| doc/ | design review table, design failures, bench run records, crossings, layout picture |
