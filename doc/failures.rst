@@ -148,8 +148,8 @@ Stalls after the sense-buffered ring starts
    level is not known. The benches now cap the step: 0.25 ns in the tone runs and the supply bench's analog run,
    1 ns in the system bench. The system bench still stops at slow (38.9 us) and fast (35.6 us) with the 1 ns cap
 (``signoff sim signoff/ott.toml system --corner slow`` and ``fast``, 2026-12-23), so its rows stand open there.
-   The regulator-loop bench at slow now fails already at its operating point, with the ring stopped, where the
-   first cut passed. Each mirror-trim unit gate is passed from pbias by an NMOS with its gate at 1.2 V, which is
+   The regulator-loop bench at typical and slow now fails already at its operating point in the sign-off run, with
+   the ring stopped, where the first cut passed. Each mirror-trim unit gate is passed from pbias by an NMOS with its gate at 1.2 V, which is
    barely on at ss and -20 degC, so that node is suspected; it is not shown yet.
 
 Measure windows from expressions

@@ -54,7 +54,7 @@ The supply bench at typical (``signoff sim signoff/ott.toml supply --corner typi
 48.5 uA from the rail: 37.5 uA for the analog macro with ott_gate_sync and the ring running, 5.0 uA for the
 transistor counter at 61 MHz (32 gated edges counted, no count error) and 6.0 uA for ott_control through the
 gate. The regulator loop at typical, from a copy of the sign-off deck with the 0.25 ns step cap (7.9
-CPU-minutes), has 63.5 degrees with the ring stopped at 0.46 MHz and 82.7 degrees with it running at 0.50 MHz,
+CPU-minutes) built before the core leaves lost their wire loads, had 63.5 degrees with the ring stopped at 0.46 MHz and 82.7 degrees with it running at 0.50 MHz,
 and vcore moves 0.079 mV from 2.7 to 3.6 V.
 
 The system bench at typical (``signoff sim signoff/ott.toml system --corner typical``, 1 ns step cap, 17.9
@@ -62,6 +62,15 @@ CPU-minutes) counts 356 against 355.9 expected (0.08 counts), raises done 7.0 us
 at 55.6 MHz. Supply-good rises at 9.18 us, ring_en and ready 255.5 and 319.5 clk cycles later, vcore peaks at
 1.238 V and dips 58 mV when the ring starts, and the reference drifts 0.0008 % from ready to the end of the
 conversion. At slow and fast the same bench stops with 'timestep too small' at 38.9 and 35.6 us.
+
+The sign-off run of ``.ci/run`` on a clean clone (2026-12-23, trim at trtol 1) took 197 CPU-minutes and 27.5
+minutes on the 8-core machine, and ended SIGNOFF OPEN for ``signoff/ott.toml`` and SIGNOFF PASS for
+``signoff/core.toml``. Its trim bench picked rtrim 3, 0 and 7 and itrim 6, 11 and 2 at typical, slow and fast,
+read f25 of 58.8, 60.0 and 60.3 MHz, and erred by at most 1.53, 1.84 and 2.32 degC, 13 to 14 CPU-minutes a
+corner. The ten mismatch samples at typical read 1.46 to 2.19 degC, so the 1.5 degC stretch row is missed in nine
+of them. The regulator-loop bench's operating point failed at typical and slow; fast read 57.2 degrees with the
+ring stopped and 75.5 with it running. The system bench stopped at slow (44.1 us) and fast after the ring started
+and counted within 0.09 counts at typical.
 
 First cut
 ---------

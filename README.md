@@ -40,18 +40,18 @@ second-order curve (package `ott_thermometer`). The macro runs from a 2.7 to 3.6
 ## Results
 
 The figures below are from the schematic netlists (xschem leaves, the Yosys SPICE of the logic) in ngspice, from
-single-bench runs of `signoff sim signoff/ott.toml BENCH --corner CORNER` on 2026-12-23 on the sources of this
-commit, recorded in `doc/runs.rst`. The sensing core is drawn (`signoff/core.toml`: DRC clean, LVS match), but its
+the sign-off run of `.ci/run` on a clean clone on 2026-12-23 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the
+drawn core, 197 CPU-minutes and 27.5 minutes on 8 cores) and the single-bench runs recorded in `doc/runs.rst`. The sensing core is drawn (`signoff/core.toml`: DRC clean, LVS match), but its
 ring runs at half the schematic's frequency, so the macro's benches still simulate the core from its schematic.
 The items that are not met yet stand in `signoff/pending` with their reasons.
 
 | Figure | Plan target | Limit | Result | Run |
 |---|---|---|---|---|
-| Error after trim, -20 to 110 degC | 1.5 degC | 3 degC | 1.6, 2.0 and 2.2 degC at typical, slow and fast | trim, `make curvature` |
-| Oscillator frequency at 25 degC, trimmed | about 60 MHz | below 200 MHz | 61.5 MHz | trim, typical |
+| Error after trim, -20 to 110 degC | 1.5 degC | 3 degC | 1.5, 1.8 and 2.3 degC at typical, slow and fast | trim, sign-off run |
+| Oscillator frequency at 25 degC, trimmed | about 60 MHz | below 200 MHz | 58.8 MHz | trim, sign-off run, typical |
 | Fast step at 110 degC | 0.78 degC | 1 degC | 0.57 to 0.76 degC | trim, all corners |
 | Supply current, 3.3 V, 25 degC | 42 uA | 100 uA (stretch 40 uA) | 48.5 uA | supply, typical |
-| Regulator phase margin, ring stopped and running | 55 degrees | 50 degrees | 63.5 and 82.7 degrees | ldo_loop, typical |
+| Regulator phase margin, ring stopped and running | 55 degrees | 50 degrees | 57.2 and 75.5 degrees at fast; not read at typical and slow | ldo_loop, sign-off run |
 | Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.248 V | startup, typical |
 | Count error, fast range | under 2 counts | 2 counts | 0.08 counts (count 356) | system, typical |
 | Done after start, fast range | 7.3 us | 8 us | 7.0 us | system, typical |
@@ -62,7 +62,8 @@ corner. The error row is met at the three corners on the schematic, and at the s
 outside CI (`make crossings`, `doc/crossings.rst`). The supply current is 48.5 uA against the 40 uA stretch: the
 analog macro with the gate synchroniser draws 37.5 uA with the ring running, the transistor counter 5.0 uA at
 61 MHz and the control logic 6.0 uA through the gate. The whole-macro system bench stops with 'timestep too
-small' after the ring starts at slow and fast, so its rows stand open there (`doc/failures.rst`).
+small' after the ring starts at slow and fast, and the regulator-loop bench's operating point fails at typical and
+slow, so those rows stand open (`doc/failures.rst`).
 
 ## Running it
 
