@@ -252,6 +252,36 @@ C {lab_pin.sym} 220 2170 0 1 {name=l172 lab=osc}
 C {lab_pin.sym} 220 2230 0 1 {name=l173 lab=vssa}
 C {lab_pin.sym} 220 2200 0 1 {name=l174 lab=vssa}
 T {MB3N: output driver} 140 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2450 0 0 {name=MTP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTP1: parks top1 at the rail when stopped, where it agrees with the ring's own park} 140 2500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 2420 0 1 {name=l300 lab=vcore}
+C {lab_pin.sym} 180 2450 0 0 {name=l301 lab=en}
+C {lab_pin.sym} 220 2480 0 1 {name=l302 lab=top1}
+C {lab_pin.sym} 220 2450 0 1 {name=l303 lab=vcore}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2450 0 0 {name=MTP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTP2: parks top2 at the rail when stopped, where it agrees with the ring's own park} 440 2500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 2420 0 1 {name=l304 lab=vcore}
+C {lab_pin.sym} 480 2450 0 0 {name=l305 lab=en}
+C {lab_pin.sym} 520 2480 0 1 {name=l306 lab=top2}
+C {lab_pin.sym} 520 2450 0 1 {name=l307 lab=vcore}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2450 0 0 {name=MTP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MTP3: parks top3 at the rail when stopped, where it agrees with the ring's own park} 740 2500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2420 0 1 {name=l308 lab=vcore}
+C {lab_pin.sym} 780 2450 0 0 {name=l309 lab=en}
+C {lab_pin.sym} 820 2480 0 1 {name=l310 lab=top3}
+C {lab_pin.sym} 820 2450 0 1 {name=l311 lab=vcore}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2450 0 0 {name=MBN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MBN2: parks bottom2 at the rail when stopped, where it agrees with the ring's own park} 1040 2500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 2420 0 1 {name=l312 lab=bottom2}
+C {lab_pin.sym} 1080 2450 0 0 {name=l313 lab=enb}
+C {lab_pin.sym} 1120 2480 0 1 {name=l314 lab=vssa}
+C {lab_pin.sym} 1120 2450 0 1 {name=l315 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2450 0 0 {name=MBN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MBN3: parks bottom3 at the rail when stopped, where it agrees with the ring's own park} 1340 2500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 2420 0 1 {name=l316 lab=bottom3}
+C {lab_pin.sym} 1380 2450 0 0 {name=l317 lab=enb}
+C {lab_pin.sym} 1420 2480 0 1 {name=l318 lab=vssa}
+C {lab_pin.sym} 1420 2450 0 1 {name=l319 lab=vssa}
 C {iopin.sym} 60 -400 0 0 {name=p0 lab=vcore}
 C {iopin.sym} 60 -370 0 0 {name=p1 lab=vssa}
 C {ipin.sym} 60 -340 0 0 {name=p2 lab=en}
