@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from ott_thermometer import (TrimRecord, choose_itrim, choose_rtrim, fit_curvature, predict_f25,  # noqa: E402
                              predict_ratios, reading, slope, worst)
-from ott_thermometer.trim import DESIGN_RATIO, PROBE_ITRIM, PROBE_RTRIM, TARGET_HZ  # noqa: E402
+from ott_thermometer.inversion import inversion_coefficient  # noqa: E402
+from ott_thermometer.trim import DESIGN_RATIO, ITRIM_MAX, PROBE_ITRIM, PROBE_RTRIM, RTRIM_MAX, TARGET_HZ  # noqa: E402
 
 TRIM_RAIL = 3.3
 SUPPLY_RAILS = (2.7, 3.6)
@@ -33,6 +34,12 @@ WINDOW_CYCLES = 10
 WINDOW_S = 0.35e-6
 MAX_STEP_S = 0.25e-9
 THRESHOLD_V = 0.6
+
+# M1 inversion check: the core alone on its 1.2 V supply, ring stopped, every rtrim code
+INVERSION_TEMPERATURES = (-20.0, 25.0, 110.0)
+INVERSION_CORE_V = 1.2
+INVERSION_SWEEP_V = (0.0, 0.8, 2e-3)
+INVERSION_DRAIN_V = 0.5
 
 FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^error", re.IGNORECASE | re.MULTILINE)
 
@@ -115,23 +122,89 @@ def deck(name, temperature, rtrim, itrim, rail):
     return path
 
 
-def simulate(name, temperature, rtrim, itrim, rail):
-    """Frequency of one reading, and the CPU seconds it took."""
-    path = deck(name, temperature, rtrim, itrim, rail)
+def inversion_deck(name, temperature):
+    """Operating point of the stopped core at every rtrim code, then a sweep of a copy of M1."""
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    lines = [
+        f"OttTileThermometer M1 inversion at {temperature:g} C",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells/ott_core.spice'}",
+        f".temp {temperature:g}",
+        "",
+        f"vsupply supply 0 {INVERSION_CORE_V:g}",
+        "rsupply supply vcore 10",
+        "ven en 0 0",
+    ]
+    for pin in [f"rtrim{bit}" for bit in range(3)] + [f"itrim{bit}" for bit in range(4)]:
+        lines += [f"v{pin} {pin}_source 0 0", f"r{pin} {pin}_source {pin} 1k"]
+    lines += [
+        "xcore vcore 0 en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core",
+        "",
+        "* copy of M1 for its gm/ID, drain held in saturation",
+        "xcopy copy_drain copy_gate 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
+        "vcopy_gate copy_gate 0 0",
+        f"vcopy_drain copy_drain 0 {INVERSION_DRAIN_V:g}",
+        "",
+        ".control",
+    ]
+    for code in range(RTRIM_MAX + 1):
+        lines += [f"alter vrtrim{bit} dc={BIT_HIGH * level:g}" for bit, level in enumerate(bits(code, 3))]
+        lines += ["op", f"let vgs_{code} = v(xcore.r1top)", f"print vgs_{code}"]
+    start, stop, step = INVERSION_SWEEP_V
+    lines += [
+        f"dc vcopy_gate {start:g} {stop:g} {step:g}",
+        f"wrdata {name}.sweep -i(vcopy_drain)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    path = Path(environment("SIGNOFF_DIR")) / f"{name}.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def run_ngspice(path):
+    """Log text of one batch run and its CPU seconds; a failed run raises."""
     log = path.with_suffix(".log")
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
                                    cwd=path.parent)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    code = os.waitstatus_to_exitcode(status)
     text = log.read_text()
-    if process.returncode != 0 or FAILURE.search(text):
-        raise RuntimeError(f"{name}: ngspice failed (exit {process.returncode}), see {log}")
+    if code != 0 or FAILURE.search(text):
+        raise RuntimeError(f"{path.stem}: ngspice failed (exit {code}), see {log}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def m1_inversion(temperature):
+    """Largest inversion coefficient of M1 over the rtrim codes at one temperature, and the CPU seconds."""
+    name = "inversion_" + f"{temperature:g}C".replace("-", "m")
+    path = inversion_deck(name, temperature)
+    text, seconds = run_ngspice(path)
+    gate_volts = {}
+    for code in range(RTRIM_MAX + 1):
+        match = re.search(rf"^vgs_{code}\s*=\s*(\S+)", text, re.MULTILINE)
+        if not match:
+            raise RuntimeError(f"{name}: no M1 gate voltage at rtrim {code}, see {path.with_suffix('.log')}")
+        gate_volts[code] = float(match[1])
+    rows = [line.split() for line in (path.parent / f"{name}.sweep").read_text().splitlines() if line.strip()]
+    sweep_volts, sweep_amps = [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+    coefficients = {code: inversion_coefficient(sweep_volts, sweep_amps, volts) for code, volts in gate_volts.items()}
+    return gate_volts, coefficients, seconds
+
+
+def simulate(name, temperature, rtrim, itrim, rail):
+    """Frequency of one reading, and the CPU seconds it took."""
+    path = deck(name, temperature, rtrim, itrim, rail)
+    log = path.with_suffix(".log")
+    text, seconds = run_ngspice(path)
     match = re.search(r"^window_hz\s*=\s*(\S+)", text, re.MULTILINE)
     f = float(match[1]) if match else None
     if f is None or not 1e6 < f < 1e9:
         raise RuntimeError(f"{name}: no frequency was read, see {log}")
-    return f, usage.ru_utime + usage.ru_stime
+    return f, seconds
 
 
 class Bench:
@@ -203,6 +276,7 @@ def main():
         raise RuntimeError(f"frequency does not fall with temperature at 110 C ({slope_110:.4g} Hz/C)")
     print(f"rtrim = {rtrim}")
     print(f"itrim = {itrim}")
+    print(f"code_margin = {min(rtrim, RTRIM_MAX - rtrim, itrim, ITRIM_MAX - itrim)}")
     print(f"f25_hz = {f25:.9e}")
     print(f"f85_hz = {f85:.9e}")
     print(f"fitted_k = {fit_curvature(list(checks.items()), record):.6f}")
@@ -210,9 +284,21 @@ def main():
     print(f"fast_step_c = {1 / (FAST_GATE_S * slope_110):.4f}")
     for (temperature, rail), f in readings.items():
         print(f"f_{label(temperature, rail)}_hz = {f:.9e}")
+
+    # M1 weak inversion at every rtrim code
+    worst_inversion = 0.0
+    for temperature in INVERSION_TEMPERATURES:
+        gate_volts, coefficients, seconds = m1_inversion(temperature)
+        bench.cpu.append((f"inversion {temperature:g} C", seconds))
+        low, high = min(gate_volts.values()), max(gate_volts.values())
+        print(f"M1 at {temperature:g} C: VGS {low:.4f} to {high:.4f} V, inversion coefficient "
+              + " ".join(f"{coefficients[code]:.3f}" for code in sorted(coefficients)) + " (rtrim 0 to 7)")
+        worst_inversion = max(worst_inversion, *coefficients.values())
+    print(f"m1_inversion = {worst_inversion:.4f}")
+
     for name, seconds in sorted(bench.cpu):
         print(f"cpu {name}: {seconds:.1f} s")
-    print(f"cpu total: {sum(seconds for _, seconds in bench.cpu):.1f} s in {len(bench.cpu)} readings")
+    print(f"cpu total: {sum(seconds for _, seconds in bench.cpu):.1f} s in {len(bench.cpu)} runs")
 
     try:
         from ott_thermometer import curvature
