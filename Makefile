@@ -25,6 +25,7 @@ build/cells/%.spice: cells/%.sch
 
 -include flow/synth.mk
 -include layout/layout.mk
+include benches/logic.mk
 
 test: all pytest signoff
 

@@ -2,6 +2,14 @@
 SYNTH_SCRIPT := flow/synth.tcl
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 IVERILOG ?= iverilog
+KIT_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
+# The kit's cell models print a 'sorry' line for every ifnone timing path, which Icarus drops. The cells then
+# run without delay, as our benches expect, so those lines are filtered and any other message is kept.
+define icarus
+$(IVERILOG) -g2012 -o $@ $^ $(KIT_VERILOG) 2> $@.log; status=$$?; \
+	grep -v 'sorry: ifnone with an edge-sensitive path is not supported' $@.log >&2; exit $$status
+endef
 
 logic: build/logic/ott_logic.vvp
 
@@ -16,4 +24,4 @@ build/logic/%.v: build/logic/%.spice ;
 
 # ott_counter and ott_control as mapped gates, for d_cosim in the system bench
 build/logic/ott_logic.vvp: benches/ott_logic.sv build/logic/ott_counter.v build/logic/ott_control.v
-	$(IVERILOG) -g2012 -o $@ $^ $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+	$(icarus)
