@@ -301,3 +301,14 @@ At typical the stopped loop crosses over at 0.44 MHz at the 5 uA light load and 
 moves 0.084 mV from 2.7 to 3.6 V (``signoff sim``). The running margin is read with the counter's gate closed,
 because the transistor counter costs about 490 s of CPU per microsecond of ring even when static, so the margin
 while the counter counts is not measured.
+
+Logic flow
+----------
+
+``signoff sim signoff/ott.toml flow`` on 2026-12-23 ran the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2)
+on ott_control, ott_gate_sync and ott_counter with the slow and fast Liberty and a 5 % derate: 0 routing
+violations, 4.44 ns of setup slack and 0.116 ns of hold slack, in 3.5 CPU-minutes.
+
+STA does not time the counter's ripple stages after the first, because each is clocked by the stage before it.
+That loop is left out of the flow's figures; the transistor counter on the supply bench counts it at the ring's
+frequency.

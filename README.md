@@ -78,8 +78,8 @@ The tests (the trim package's tests, then the whole sign-off run):
 
     make test
 
-`make test` needs the sign-off tool `signoff` on the PATH, besides ngspice, xschem, Yosys, Icarus, Magic, netgen
-and KLayout. It runs `signoff run` on both configurations, `signoff/ott.toml` (the macro) and `signoff/core.toml`
+`make test` needs the sign-off tool `signoff` on the PATH, besides ngspice, xschem, Yosys, Icarus, Magic, netgen,
+KLayout and the OpenROAD flow scripts (ORFS, in `$FLOW_HOME`). It runs `signoff run` on both configurations, `signoff/ott.toml` (the macro) and `signoff/core.toml`
 (the drawn core). `make layout` draws the core and writes `doc/ott_core.png`; `make crossings` runs the crossings. Only a run whose last
 line is `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, and a run that
 fails only on those ends `SIGNOFF OPEN`.
