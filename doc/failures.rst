@@ -188,3 +188,23 @@ System bench ends before done at slow
    The system bench ends at 49.7 us. At slow the 2.7 V rail brings supply-good at 11.0 us and ready at 42.9 us, so
    the conversion that starts 300 ns later has not raised done when the run stops, and every conversion figure is
    missing at slow. The run now ends at 51 us; done rises at 50.2 us at slow.
+
+Plain ring on the corners and on its extraction
+   The design review's repair for the drawn ring's loss (M7) was three plain starved stages on 42 fF cap_cmim
+   loads, unless the drawn sense-buffered ring read better. On the schematic, ``make curvature`` (trim bench,
+   2026-12-23) fitted k of -0.236, -0.210 and -0.177 at typical, slow and fast, against one shared k for the
+   sense-buffered ring, and the shared k of -0.218 left 4.5, -2.6 and -4.4 degC at typical, slow and fast (at -20 or
+   110 degC) against the 3 degC row. The threshold terms of finding 19 are back in the period, and their
+   temperature slope differs by corner. Drawn with its stages as columns and extracted, the same ring ran 13 %
+   below its schematic at the typical codes (about 10 fF of wiring a node), pinned itrim at 15 at slow with 52.8 MHz
+   and a slope of 141 kHz/degC, so the fast step there was 1.11 degC, and the shared k left 4.4, -4.7 and -3.5 degC.
+   The ring stays sense-buffered on the schematic, and the extracted core waits for a compact drawing of that ring
+   (error_extracted).
+
+Trim readings on the extracted core
+   On the extracted core the regulator recovers more slowly from the ring's start: at the window's 1.35 us vcore was
+   still 4.7 mV low, and the reading moved 0.3 % from one temperature to the next. Moving the window to 2.2 us
+   settles vcore within 0.1 mV but a reading still moved 0.15 % when the largest step went from 0.25 to 0.1 ns, and
+   0.2 % with the window at 2.95 us (typical, -10 degC, 2026-12-23), so readings of the extracted core need both a
+   later window and a finer step, about twice the CPU of a schematic reading. The trim bench keeps its schematic
+   window until the extracted core is in.
