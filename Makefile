@@ -41,12 +41,13 @@ convert: all
 	signoff sim signoff/ott.toml system --corner typical
 	$(PYTHON) -m ott_thermometer.read build/signoff/ott.sim.system/spec/system/typical/run.log
 
-# Shared curvature k, fitted over the three corners at temperatures that the error row does not judge
+# Shared curvature k, fitted over the three corners at temperatures that the error row does not judge,
+# and the typical record's trim codes for the system bench
 FIT_LOGS := $(foreach corner,typical slow fast,build/signoff/ott.sim.trim/spec/trim/$(corner)_fit_1.0/command.log)
 # The run misses the error row until the new k is in, so its status is left to write_curvature's own checks.
 curvature: all
 	-signoff sim signoff/ott.toml trim --samples 0 --at fit=1
-	$(PYTHON) -m ott_thermometer.write_curvature $(FIT_LOGS) ott_thermometer/curvature.py
+	$(PYTHON) -m ott_thermometer.write_curvature $(FIT_LOGS) ott_thermometer/curvature.py benches/typical_trim.sp
 
 # Process crossings, run once outside CI
 CROSSINGS := slow_low_passives fast_high_passives slow_fast fast_slow fast_low_rail slow_high_rail

@@ -17,14 +17,8 @@ rrst rstsrc rst_n 100
 vrange rangesrc 0 0
 rrange rangesrc range 100
 
-* trim record of the typical part (rtrim 4, itrim 4)
-vrt0 rtrim0 0 0
-vrt1 rtrim1 0 0
-vrt2 rtrim2 0 1.2
-vit0 itrim0 0 0
-vit1 itrim1 0 0
-vit2 itrim2 0 1.2
-vit3 itrim3 0 0
+* trim codes of the record that make convert reads with
+.include typical_trim.sp
 
 xsensor vdda 0 vref rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 ring_en gate clear
 + vcore sgood gclk ott_sensor

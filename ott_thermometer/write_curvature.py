@@ -1,4 +1,4 @@
-"""Write curvature.py from trim-bench runs at the three corners, typical first."""
+"""Write curvature.py and the system bench's trim include from trim-bench runs at the three corners, typical first."""
 
 import sys
 
@@ -18,6 +18,23 @@ K = {k!r}
 TYPICAL_RECORD = dict(rtrim={rtrim}, itrim={itrim}, f25={f25!r}, f85={f85!r})
 '''
 
+TRIM_HIGH_V = 1.2
+TRIM_SOURCE_OHM = "1k"
+
+
+def trim_include(record):
+    """SPICE sources that drive the record's static trim codes, each through its source resistance."""
+    if not isinstance(record, TrimRecord):
+        raise ValueError(f"a TrimRecord is needed, not {record!r}")
+    lines = [f"* Trim codes of the typical part (rtrim {record.rtrim}, itrim {record.itrim}), written by `make curvature`",
+             "* (ott_thermometer.write_curvature) with ott_thermometer/curvature.py. Do not edit by hand."]
+    for name, code, bits in (("rtrim", record.rtrim, 3), ("itrim", record.itrim, 4)):
+        for bit in range(bits):
+            level = TRIM_HIGH_V if code >> bit & 1 else 0
+            lines.append(f"v{name}{bit} {name}{bit}_source 0 {level:g}")
+            lines.append(f"r{name}{bit} {name}{bit}_source {name}{bit} {TRIM_SOURCE_OHM}")
+    return "\n".join(lines) + "\n"
+
 
 def part(path):
     with open(path) as log:
@@ -29,14 +46,17 @@ def part(path):
 
 
 def main(argv):
-    if len(argv) < 3:
-        raise SystemExit("usage: python3 -m ott_thermometer.write_curvature TYPICAL_LOG [CORNER_LOG ...] OUTPUT")
-    parts = [part(path) for path in argv[1:-1]]
+    if len(argv) < 4:
+        raise SystemExit("usage: python3 -m ott_thermometer.write_curvature TYPICAL_LOG [CORNER_LOG ...] "
+                         "CURVATURE_PY TRIM_INCLUDE")
+    parts = [part(path) for path in argv[1:-2]]
     k = round(fit_shared_curvature(parts), 6)
     typical = parts[0][1]
-    with open(argv[-1], "w") as out:
+    with open(argv[-2], "w") as out:
         out.write(TEMPLATE.format(k=k, rtrim=typical.rtrim, itrim=typical.itrim, f25=typical.f25, f85=typical.f85,
                                   temperatures=", ".join(f"{t:g}" for t in FIT_READINGS)))
+    with open(argv[-1], "w") as out:
+        out.write(trim_include(typical))
 
 
 if __name__ == "__main__":
