@@ -21,21 +21,8 @@ xldo vdda 0 vref nbias vcore ott_ldo
 .param tone_amp=0 tone_freq=1e6
 vloop xldo.feedback vcore dc 0 ac 1 sin(0 {tone_amp} {tone_freq})
 
-* typical trim, rtrim=4 and itrim=4
-vrt0 rt0src 0 0
-rrt0 rt0src rtrim0 1k
-vrt1 rt1src 0 0
-rrt1 rt1src rtrim1 1k
-vrt2 rt2src 0 1.2
-rrt2 rt2src rtrim2 1k
-vit0 it0src 0 0
-rit0 it0src itrim0 1k
-vit1 it1src 0 0
-rit1 it1src itrim1 1k
-vit2 it2src 0 1.2
-rit2 it2src itrim2 1k
-vit3 it3src 0 0
-rit3 it3src itrim3 1k
+* trim codes of the typical record
+.include typical_trim.sp
 
 * conversion controls
 * Clear is high at the operating point, so every flop starts reset. The gate stays
@@ -68,6 +55,9 @@ xcounter gclk clear count0 count1 count2 count3 count4 count5 count6 count7
 iload_ref 0 load_bias {iload}
 xload_ref load_bias load_bias 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xload vcore load_bias 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+* The 60 uA reference into the unbiased diode throws the first Newton step to NaN, and at slow the
+* gmin and source steps then fail, so the operating point is hinted.
+.nodeset v(load_bias)=0.8
 xwire vcore 0 cparasitic C=50f
 
 .save v(vcore) v(xldo.feedback) i(vsense) v(osc)

@@ -9,21 +9,10 @@ vrefsrc refsrc 0 {vref}
 rref refsrc vref 1k
 cref vref 0 2p
 
-* trim codes rtrim=4, itrim=4, ring held stopped
-vrt0 rt0src 0 0
-rrt0 rt0src rtrim0 1k
-vrt1 rt1src 0 0
-rrt1 rt1src rtrim1 1k
-vrt2 rt2src 0 1.2
-rrt2 rt2src rtrim2 1k
-vit0 it0src 0 0
-rit0 it0src itrim0 1k
-vit1 it1src 0 0
-rit1 it1src itrim1 1k
-vit2 it2src 0 1.2
-rit2 it2src itrim2 1k
-vit3 it3src 0 0
-rit3 it3src itrim3 1k
+* trim codes of the typical record
+.include typical_trim.sp
+
+* ring held stopped
 ven ensrc 0 0
 ren ensrc ring_en 1k
 
