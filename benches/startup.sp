@@ -39,7 +39,6 @@ xsync sgood_n sgood vcore 0 sg13g2_inv_1
 xsgood_wire sgood 0 cparasitic C=10f
 xosc_load osc 0 cparasitic C=8f
 
-.save v(vdda) v(vcore) v(sgood) v(xcore.r1top)
 .control
 * Keep the largest step at 25 ns. The supply-good trip and the release switch in a few
 * ns near the end of the ramp, and from 0.1 us steps ngspice cut the step to nothing
@@ -56,8 +55,12 @@ let ref_release = -1
 let vcore_min = -1
 let vcore_peak = -1
 
-* reference, read as the voltage across the trimmed R1
 if tend ge 60.9u
+* every node for the hv gate stress
+set filetype=binary
+write hv_nodes.raw
+
+* reference, read as the voltage across the trimmed R1
 meas tran ref_final avg v(xcore.r1top) from=56u to=61u
 meas tran vcore_peak max v(vcore)
 if ref_final gt 0.05

@@ -11,6 +11,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror output, as MP1} 260 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=nbias}
@@ -32,9 +33,9 @@ T {104 kohm gives 1.0 uA at typical} 1160 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 -30 0 1 {name=l17 sig_type=std_logic lab=degen}
 C {lab_pin.sym} 1200 30 0 1 {name=l18 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MS1 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {start pull-up, a fraction of a uA} 1460 60 0 0 0.15 0.15 {}
+T {start pull-up, a fraction of a uA from its 50 um length. The gate sits on nbias, not ground, so it sees the rail less about 0.7 V once biased (hv gate limit 3.3 V, SG13G2 process specification, section 2.5)} 1460 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 -30 0 1 {name=l19 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1480 0 0 0 {name=l20 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1480 0 0 0 {name=l20 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1520 30 0 1 {name=l21 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1520 0 0 1 {name=l22 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MS5 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -111,9 +111,9 @@ C {lab_pin.sym} 880 780 0 0 {name=l70 sig_type=std_logic lab=slew}
 C {lab_pin.sym} 920 810 0 1 {name=l71 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 920 780 0 1 {name=l72 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=MR l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {keeps the slew mirror off at rest. One device only, because a stack of long devices left its inner node floating and stalled the time step} 1160 840 0 0 0.15 0.15 {}
+T {keeps the slew mirror off at rest. One device only, because a stack of long devices left its inner node floating and stalled the time step. Gate on nbias, not ground, so it sees the rail less about 0.7 V (hv gate limit 3.3 V, SG13G2 process specification, section 2.5)} 1160 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 750 0 1 {name=l73 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1180 780 0 0 {name=l74 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1180 780 0 0 {name=l74 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 810 0 1 {name=l75 sig_type=std_logic lab=slew}
 C {lab_pin.sym} 1220 780 0 1 {name=l76 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/cap_cpara.sym} 1500 780 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}

@@ -155,8 +155,10 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
    * - M5
      - The supply-good inverters and the level shifter's hv devices see up to 3.6 V on their gates against 3.3 V.
      - medium
-     - A clamped local supply or a current-mode output, or each such device listed.
-     - Not done yet (pending).
+     - The comparator's output is a clamped current copy and the level shifter's sense node is clamped under
+       2.5 V, its nand and inverters on vcore; the regulator's slew hold-off has its gate on nbias. Every hv NMOS
+       is at least 0.6 um and every hv PMOS at least 0.5 um long (M11). The largest hv gate voltage is 2.87 V.
+     - ``hv_gate_stress`` (supply_good bench) and ``hv_gate_stress_startup`` at every corner and a 3.6 V rail.
    * - 19
      - Linear loads alone leave both trip points in a plain stage's period, and they move 1 to 2.5 mV/K.
      - high

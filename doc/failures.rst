@@ -188,3 +188,39 @@ System bench ends before done at slow
    The system bench ends at 49.7 us. At slow the 2.7 V rail brings supply-good at 11.0 us and ready at 42.9 us, so
    the conversion that starts 300 ns later has not raised done when the run stops, and every conversion figure is
    missing at slow. The run now ends at 51 us; done rises at 50.2 us at slow.
+
+Gate stress on the hv devices
+-----------------------------
+
+Comparator and level shifter outputs at the rail
+   The supply-good comparator's output inverters and the level shifter's nand swung the whole rail on sg13_hv
+   gates, up to 3.6 V against the 3.3 V that the SG13G2 process specification (sections 2.4 and 2.5) allows, and
+   four hv NMOS in the level shifter and one in the comparator were 0.5 um long, below the 0.6 um that the rating
+   needs. The comparator now drives good from a cascoded current copy, clamped one threshold above a divider
+   node (0.32 vdda before good, 0.39 vdda after), so good stays under 2.7 V at a 3.6 V rail. The level shifter
+   senses through a cascode on vref with a clamp that keeps its sense node under 2.5 V, and its nand and
+   inverters run on vcore. Every hv NMOS is now at least 0.6 um and every hv PMOS at least 0.5 um long.
+
+Slew-mirror hold-off with its gate on ground
+   The regulator's MR, the long PMOS that holds the slew mirror off at rest, had its gate on vssa, so it saw the
+   whole rail from gate to source (3.60 V at a 3.6 V rail, the only device over the limit once the comparator and
+   level shifter were redesigned). Its gate now sits on nbias, and the largest hv gate voltage of the macro is
+   2.87 V (supply_good bench at fast and 3.6 V). The start-up peak of vcore stays at 1.21 to 1.23 V.
+
+Level shifter stalls as it switches
+   With the redesigned level shifter, some supply_good and start-up runs stopped with 'timestep too small'
+   (every node NaN, trouble node vdda or itrim0) as ready and the nand switched: at the vcore dip, on the falling
+   rail and at the release at slow. Any change to the netlist, even a capacitor on an unrelated node, moved a
+   given stop, so single runs prove nothing and the rate was counted over seeds. The nand's stack node sat between
+   two off devices while good and ready were both low, as the stopped ring's nodes did, and is now parked at
+   ground by a 20 nA long NMOS (MK). With MK and a 0.1 us largest step, 1 of 108 supply_good runs (three seeds at
+   three corners) still stopped; without MK, 4 of 24 stopped at a 0.5 us step. A 10 ns step in the start-up
+   bench did not help (3 of 39 slow runs stopped with MK parked to vcore). The cause at device level is not known.
+
+Park of the nand stack against a low vcore
+   MK pulls the stack to ground, and while good is high and ready is low it draws its 20 nA from block through
+   MA3. Once vcore falls under about 0.55 V, MA2 can no longer hold block against it, so sgood follows vcore up
+   (2 of 10 supply_good mismatch samples at typical read a release at 0.50 V on the bench's 0.5 V vcore dip). A
+   PMOS park to vcore removes this, but with it 2 of 13 start-up runs at slow stopped on the NaN above, so the
+   NMOS park stays until the stall is understood. The regulator holds vcore far above 0.55 V while the rail is
+   good, so this only matters if the regulator fails.

@@ -72,6 +72,64 @@ of them. The regulator-loop bench's operating point failed at typical and slow; 
 ring stopped and 75.5 with it running. The system bench stopped at slow (44.1 us) and fast after the ring started
 and counted within 0.09 counts at typical.
 
+Supply-good, level shifter and hv gate stress
+---------------------------------------------
+
+The redesigned supply-good comparator and level shifter, from ``signoff sim signoff/ott.toml supply_good --corner
+CORNER`` and ``startup`` on 2026-12-23 (schematic, default seeds, ten mismatch samples at each corner). Supply
+currents are read at the hold of the supply_good bench, with good and sgood high. The hv gate voltage is the
+largest gate-to-source, gate-to-drain or gate-to-bulk voltage of any sg13_hv device of the macro over the whole
+run, at a 3.6 V rail at every corner (``--at vdd=3.6``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - rising trip of the rail (V)
+     - 2.479
+     - 2.479
+     - 2.470
+   * - rising trip over the samples (V)
+     - 2.462 to 2.498
+     - 2.454 to 2.492
+     - 2.457 to 2.497
+   * - falling trip of the rail (V)
+     - 2.169
+     - 2.175
+     - 2.174
+   * - level shifter release and reset, vcore (V)
+     - 1.071, 0.956
+     - 1.084, 0.972
+     - 1.044, 0.916
+   * - comparator and level shifter current (uA)
+     - 1.98
+     - 1.53
+     - 2.70
+   * - bias, comparator and level shifter current (uA)
+     - 4.30
+     - 3.24
+     - 5.87
+   * - hv gate voltage, supply_good bench (V)
+     - 2.818
+     - 2.768
+     - 2.875
+   * - hv gate voltage, start-up bench (V)
+     - 2.809
+     - 2.758
+     - 2.866
+   * - start-up vcore peak at -20 and 110 degC (V)
+     - 1.222, 1.213
+     - 1.201, 1.210
+     - 1.230, 1.215
+
+The worst hv gates are the bias start pull-up MS1 and the regulator's slew hold-off MR (gate to source, both
+with their gates on nbias), and the level shifter's pair device MNA (gate to drain). Two typical samples release
+at a vcore of 0.50 V on the bench's 0.5 V vcore dip (``sgood_low_vcore`` in ``signoff/pending``). A
+supply_good run takes about 10 s of CPU (its 0.1 us step cap) and a start-up run about 8 s.
+
 First cut
 ---------
 

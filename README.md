@@ -52,7 +52,9 @@ The items that are not met yet stand in `signoff/pending` with their reasons.
 | Fast step at 110 degC | 0.78 degC | 1 degC | 0.57 to 0.76 degC | trim, all corners |
 | Supply current, 3.3 V, 25 degC | 42 uA | 100 uA (stretch 40 uA) | 48.5 uA | supply, typical |
 | Regulator phase margin, ring stopped and running | 55 degrees | 50 degrees | 57.2 and 75.5 degrees at fast; not read at typical and slow | ldo_loop, sign-off run |
-| Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.248 V | startup, typical |
+| Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.213 to 1.230 V | startup, every corner at -20 and 110 degC |
+| Supply-good rising and falling rail | below 2.6 V | 2.6 V rising | 2.47 to 2.48 V rising, 2.17 V falling | supply_good, every corner |
+| Largest hv gate voltage, 3.6 V rail | 3.3 V | 3.3 V | 2.87 V | supply_good and startup, every corner |
 | Count error, fast range | under 2 counts | 2 counts | 0.08 counts (count 356) | system, typical |
 | Done after start, fast range | 7.3 us | 8 us | 7.0 us | system, typical |
 
