@@ -130,6 +130,11 @@ with their gates on nbias), and the level shifter's pair device MNA (gate to dra
 at a vcore of 0.50 V on the bench's 0.5 V vcore dip (``sgood_low_vcore`` in ``signoff/pending``). A
 supply_good run takes about 10 s of CPU (its 0.1 us step cap) and a start-up run about 8 s.
 
+The planted fault ``supply_good_clamp_on_rail``, applied to a copy and rebuilt with ``make cells``, reads 3.594,
+3.595 and 3.592 V on the start-up bench's hv gate voltage at typical, slow and fast (``signoff sim
+signoff/ott.toml startup --samples 0 --at vdd=3.6``), against 3.3 V. The whole ``signoff run --only faults`` was
+not run, because it first repeats every row on a clean copy, the system bench included.
+
 First cut
 ---------
 
