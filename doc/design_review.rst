@@ -4,7 +4,7 @@ Design review
 The plan was reviewed by reading before any circuit was drawn. A second revision followed the first simulations,
 which showed what transistor-level logic costs in ngspice, and took in three cases from a second reading of the plan
 (R1 to R3). A third revision followed the first runs at the three corners (M1 to M5), and a fresh reading of it
-added findings 19 to 22. Each row gives the failing case, its severity, what the design does about it and the bench or run that
+added findings 19 to 22. A review of the corners and the drawn core added M6 to M13. Each row gives the failing case, its severity, what the design does about it and the bench or run that
 covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
 
 .. list-table::
@@ -182,3 +182,53 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
      - medium
      - ott_core is drawn whole with its leaves as subcells and is the drawn cell of both configurations.
      - LVS and extraction of ott_core in ``signoff/core.toml``.
+   * - M6
+     - Benches stop on a NaN from nodes held only by leakage: the system bench at slow and fast, the regulator-loop
+       operating point at typical and slow, start-up at one crossing.
+     - high
+     - Every node of the stopped ring parked to a rail by a minimum device. The loop bench's heavy-load reference
+       diode is hinted, since a 60 uA step into it threw the first Newton step to NaN.
+     - function, fast_done, phase_margin, vcore_peak_system, single_release and reference_drift at every corner.
+   * - M7
+     - The drawn ring runs at half its schematic's frequency, because the sense-buffer nodes carry 9 to 35 fF of
+       wire whose delay does not follow the current.
+     - high
+     - Plain starved stages were drawn as columns with their loads beside each node and ran within 3 % of their
+       schematic with wire loads, but missed the error row with one shared k by up to 4.7 degC
+       (``doc/failures.rst``). The ring stays sense-buffered, to be drawn compact.
+     - ``core_freq`` in ``signoff/core.toml``; error_extracted (pending).
+   * - M8
+     - The layout script holds a row placer and channel router that send each ring node through four channels.
+     - medium
+     - Devices placed and nets drawn from coordinates, with the ring redrawn (pending with M7).
+     - Read at review.
+   * - M9
+     - The reference mirror is interleaved without end dummies, M1 sits two rows away and the trim diode 100 um
+       from its units.
+     - medium
+     - M3, M4 and M5 common-centroid with end dummies, M1 beside the mirror and the diode inside the unit array,
+       drawn with M7 (pending).
+     - error_mismatch on the extracted core.
+   * - M10
+     - core_freq_max cannot fail on a slow drawn ring.
+     - medium
+     - A lower bound of about 55 MHz at 25 degC and the typical codes, with the compact ring (pending).
+     - ``signoff/core.toml`` at three corners.
+   * - M11
+     - hv NMOS at 0.5 um and hv gates swinging the whole 3.6 V rail, against the process specification's 3.3 V for
+       gates of at least 0.6 um (HV-NMOS) and 0.5 um (HV-PMOS).
+     - medium
+     - See M5.
+     - hv_gate_stress.
+   * - M12
+     - Rows that were met went back to the pending list when their benches stopped.
+     - high
+     - A row once met stays gated, and a bench that stops is a fault to find.
+     - The sign-off run.
+   * - M13
+     - The system bench drove rtrim 4 and itrim 4 while the typical record reads rtrim 4 and itrim 6, so
+       ``make convert`` read 56 degC at 25 degC.
+     - high
+     - ``make curvature`` writes ``benches/typical_trim.sp`` from the record, and the system, loop and start-up
+       benches include it.
+     - ``tests/test_trim_include.py``; ``make convert`` at typical.

@@ -244,3 +244,32 @@ Park of the nand stack against a low vcore
    PMOS park to vcore removes this, but with it 2 of 13 start-up runs at slow stopped on the NaN above, so the
    NMOS park stays until the stall is understood. The regulator holds vcore far above 0.55 V while the rail is
    good, so this only matters if the regulator fails.
+
+Benches that stopped on a NaN
+-----------------------------
+
+Regulator-loop operating point
+   At slow the heavy-load operating point failed gmin and source stepping and fell back to ngspice's transient
+   operating point, every node NaN after the first Newton iteration. The bench's own 60 uA load reference drives an
+   unbiased diode from the all-zero guess, and a nodeset on that diode lets every operating point of the bench
+   converge with the plain ring stopped. With the sense-buffered ring stopped the heavy-load point at slow still
+   fails, and typical now reads 63.9 and 91.6 degrees (``signoff sim signoff/ott.toml ldo_loop``, 2026-12-23).
+
+System bench with the sense-buffered ring
+   With every stack node parked the sense-buffered ring still stops the system bench 2 to 7 us after it starts, at
+   40.8 us at fast and 44.5 us at slow, with every node NaN. ``set ngdebug`` names only vdda, the first unknown of
+   the matrix, and a copy with 1 pA/V shunts on every node stopped earlier, at 36.3 us. The plain ring ran the same
+   deck to the end at all three corners, so the stop is tied to the sense buffers running, and the device that
+   gives the first NaN is still to be found.
+
+Leakage-held nodes inside kit flops
+   With clear high at the loop bench's operating point every counter and synchroniser flop is in reset, and some
+   stack nodes inside sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 are held only by a subthreshold device and an off one
+   (net10 and net9 at 0.90 V, net3 at 1.19 V at slow). They cannot be parked inside the kit's cells. They stopped no
+   bench, and clear, gate and osc, which set them, are held at defined levels while the counter is idle.
+
+Mirror-trim unit gates
+   A weakly driven unit gate was suspected behind the loop bench's failed operating point. At itrim 6 the gates of
+   units 1 and 2 equal pbias within 0.4 uV at typical and slow with the ring stopped. At fast and 110 degC they sit
+   54 uV above pbias because the off PMOS switch leaks, which moves the ring by about 0.03 %, so the suspicion is
+   withdrawn.
