@@ -441,11 +441,12 @@ proc oscillator {} {
     set n {nmos {MND 0.5 2 iin iin vssa} {MNOFF 1 0.13 iin enb vssa} {MNM 0.5 2 pbias iin vssa} {MIN 0.3 0.13 enb en vssa} {gap 2}}
     foreach s {1 2 3} input {sense3 sense1 sense2} {
         foreach f {a b c d} {lappend p [list MPS${s}$f 1.5 2 top$s pbias vcore]}
-        lappend p [list MPI$s 1 0.13 ring$s $input top$s]
+        lappend p [list MPI$s 1 0.13 ring$s $input top$s] [list MTP$s 0.3 0.13 top$s en vcore]
         if {$s != 2} {lappend p [list MH$s 0.3 0.13 ring$s en vcore]}
         lappend p [list MSA${s}P 0.6 0.5 senseb$s ring$s vcore] [list MSB${s}P 0.6 0.13 sense$s senseb$s vcore] {gap 2}
         foreach f {a b c d} {lappend n [list MNS${s}$f 0.5 2 bottom$s iin vssa]}
         lappend n [list MNI$s 0.5 0.13 ring$s $input bottom$s]
+        if {$s != 1} {lappend n [list MBN$s 0.3 0.13 bottom$s enb vssa]}
         if {$s == 2} {lappend n {ML2 0.3 0.13 ring2 enb vssa}}
         lappend n [list MSA${s}N 0.3 0.5 senseb$s ring$s vssa] [list MSB${s}N 0.3 0.13 sense$s senseb$s vssa]
         lappend n [list CL$s 5 5 ring$s vssa] {gap 2}
