@@ -2,7 +2,7 @@
 LOGIC_RTL := rtl/ott_control.sv rtl/ott_counter.sv rtl/ott_gate_sync.sv
 LOGIC_GATES := build/logic/ott_control.v build/logic/ott_counter.v build/logic/ott_gate_sync.v
 
-.PHONY: reset-test
+.PHONY: reset-test logic-bench
 
 build/logic/reset_rtl.vvp: benches/reset_test.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
@@ -19,3 +19,25 @@ reset-test: build/logic/reset_rtl.vvp build/logic/reset_gates.vvp
 		grep -q '^unknown_outputs = ' $$log || { cat $$log; echo "reset test $$view $$level: no figure"; exit 1; }; \
 		sed -n "s/^reset_test /reset test $$view /p; /^unknown_outputs = /p" $$log; \
 	done; done
+
+# Self-checking bench around the sensor model, on the RTL and on the mapped gates
+LOGIC_BENCH := benches/logic_bench.sv model/ott_sensor_model.sv
+
+build/logic/logic_rtl.vvp: $(LOGIC_BENCH) $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(icarus)
+
+build/logic/logic_gates.vvp: $(LOGIC_BENCH) $(LOGIC_GATES)
+	$(icarus)
+
+# Each view lists its own misses, and the figure is their sum. A view that stops or prints no figure fails.
+logic-bench: build/logic/logic_rtl.vvp build/logic/logic_gates.vvp
+	@total=0; for view in rtl gates; do \
+		log=build/logic/logic_$$view.log; \
+		vvp -N build/logic/logic_$$view.vvp > $$log || { cat $$log; exit 1; }; \
+		misses=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log); \
+		[ -n "$$misses" ] || { cat $$log; echo "logic bench $$view: no figure"; exit 1; }; \
+		grep '^FAIL' $$log | sed "s/^/logic bench $$view /"; \
+		sed -n "s/^logic_bench: /logic bench $$view: /p" $$log; \
+		total=$$((total + misses)); \
+	done; echo "failures = $$total"
