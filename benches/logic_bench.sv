@@ -92,14 +92,15 @@ module logic_bench;
 
     // event times
     realtime start_rise, done_fall, done_rise, gate_rise, gate_fall, clk_rise;
-    realtime sgood_rise, ring_en_rise, ready_rise, done_fall_offset;
+    realtime release_time, ring_en_rise, ready_rise, clear_rise, done_fall_offset;
     int gate_rises, done_rises, osc_edges;
 
     always @(posedge clk) clk_rise = $realtime;
     always @(posedge start) start_rise = $realtime;
-    always @(posedge sgood) sgood_rise = $realtime;
+    always @(posedge sgood) release_time = $realtime;
     always @(posedge ring_en) ring_en_rise = $realtime;
     always @(posedge ready) ready_rise = $realtime;
+    always @(posedge clear) clear_rise = $realtime;
     always @(posedge model_osc) osc_edges++;
 
     // The clk edge is recorded before the flops update in the same time step, so a done that falls on
@@ -256,9 +257,9 @@ module logic_bench;
               $sformatf("count %0d against %.2f", result, expected));
         check({name, "_done_fall"},
               done_fall > start_rise && done_fall - start_rise <= ACCEPT_LIMIT * 2.0 * CLK_HALF_NS &&
-              done_fall_offset == 0.0,
-              $sformatf("done fell %.0f ns after start, %.2f ns after a clk edge", done_fall - start_rise,
-                        done_fall_offset));
+              done_fall_offset == 0.0 && done_fall == clear_rise,
+              $sformatf("done fell %.0f ns after start, %.2f ns after a clk edge and %.0f ns after clear rose",
+                        done_fall - start_rise, done_fall_offset, done_fall - clear_rise));
         check({name, "_clear_edge"}, clk_cycles(accept_edge, gate_rise) == 1,
               $sformatf("gate opened %0d clk cycles after done fell", clk_cycles(accept_edge, gate_rise)));
     endtask
@@ -313,10 +314,10 @@ module logic_bench;
             @(posedge clk);
             cycles++;
         end
-        check(name, ready === 1'b1 && $abs(clk_cycles(sgood_rise, ready_rise) - READY_CYCLES) <= 1 &&
-                    $abs(clk_cycles(sgood_rise, ring_en_rise) - RING_EN_CYCLES) <= 1,
-              $sformatf("ring_en %0d and ready %0d clk cycles after supply-good",
-                        clk_cycles(sgood_rise, ring_en_rise), clk_cycles(sgood_rise, ready_rise)));
+        check(name, ready === 1'b1 && $abs(clk_cycles(release_time, ready_rise) - READY_CYCLES) <= 1 &&
+                    $abs(clk_cycles(release_time, ring_en_rise) - RING_EN_CYCLES) <= 1,
+              $sformatf("ring_en %0d and ready %0d clk cycles after the release",
+                        clk_cycles(release_time, ring_en_rise), clk_cycles(release_time, ready_rise)));
     endtask
 
     initial begin
@@ -398,6 +399,38 @@ module logic_bench;
                   $sformatf("count %h after about 40960 edges", result));
         end
         overdrive = 1'b0;
+
+        // start held high through reset
+        begin
+            logic [14:0] result;
+            bit finished;
+            int rises;
+            real expected;
+
+            @(posedge clk);
+            #37;
+            start = 1'b1;
+            #200;
+            rst_n = 1'b0;
+            #1000;
+            check("start_held_reset", ready === 1'b0 && ring_en === 1'b0 && done === 1'b0,
+                  $sformatf("ready %b ring_en %b done %b in reset", ready, ring_en, done));
+            rises = gate_rises;
+            release_time = $realtime;
+            rst_n = 1'b1;
+            power_up_wait("start_held_reset_ready_again");
+            repeat (100) @(posedge clk);
+            check("start_held_reset_never_fires", gate_rises == rises && done === 1'b0,
+                  $sformatf("%0d gate openings with start held", gate_rises - rises));
+            start = 1'b0;
+            repeat (4) @(posedge clk);
+
+            temperature = 25.0;
+            convert(1'b0, result, finished);
+            expected = expected_count(FAST_CYCLES);
+            check("start_held_reset_next_conversion", finished && $abs(real'(result) - expected) <= 1.0,
+                  $sformatf("count %0d against %.2f", result, expected));
+        end
 
         // brown-out with done high, then in the middle of a conversion
         brown_out("brown_out_done_high", 1'b0);
