@@ -312,3 +312,21 @@ violations, 4.44 ns of setup slack and 0.116 ns of hold slack, in 3.5 CPU-minute
 STA does not time the counter's ripple stages after the first, because each is clocked by the stage before it.
 That loop is left out of the flow's figures; the transistor counter on the supply bench counts it at the ring's
 frequency.
+
+Logic bench
+-----------
+
+``signoff sim signoff/ott.toml logic`` on 2026-12-23 ran ``make -s logic-bench``: the three logic modules around
+the real-number sensor model (``model/ott_sensor_model.sv``) in Icarus, once on the RTL and once on the Yosys
+netlist with the kit's cell Verilog. Each view passed all 57 checks, so logic.failures is 0, in about 4 s of CPU.
+The counts agree with the model's frequency within 0.9 counts from 167 (fast, 26 MHz) to 11343 (precise,
+111 MHz), a fast conversion raises done 6.96 us after start, and done falls on the clk edge that raises clear,
+163 ns after start. The model's parameters are the typical defaults in its source, set to the typical record
+(61.47 MHz at 25 degC and 49.23 MHz at 85 degC at rtrim 4 and itrim 6), not fitted from block runs.
+
+The planted fault ``gate_one_short`` closes the gate one clk cycle early. Applied by hand to a copy of the project,
+it made 29 of the 57 checks fail in each view (58 failures).
+
+The start synchroniser's reset to ones is not visible at the ports. With it changed to zeros on a scratch copy,
+the held start still never fired, because its edge reaches the sequencer two cycles after the release, while ready
+is still low for another 318 cycles. The held-start case therefore checks the ready gating.
