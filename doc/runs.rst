@@ -319,10 +319,10 @@ Logic bench
 ``signoff sim signoff/ott.toml logic`` on 2026-12-23 ran ``make -s logic-bench``: the three logic modules around
 the real-number sensor model (``model/ott_sensor_model.sv``) in Icarus, once on the RTL and once on the Yosys
 netlist with the kit's cell Verilog. Each view passed all 57 checks, so logic.failures is 0, in about 4 s of CPU.
-The counts agree with the model's frequency within 0.9 counts from 167 (fast, 26 MHz) to 11343 (precise,
+The counts agree with the model's frequency within 0.72 counts from 168 (fast, 26 MHz) to 11398 (precise,
 111 MHz), a fast conversion raises done 6.96 us after start, and done falls on the clk edge that raises clear,
-163 ns after start. The model's parameters are the typical defaults in its source, set to the typical record
-(61.47 MHz at 25 degC and 49.23 MHz at 85 degC at rtrim 4 and itrim 6), not fitted from block runs.
+163 ns after start. The bench runs the model with its defaults, which are the typical fit of the model bench
+below (61.48 MHz at 25 degC at rtrim 4 and itrim 6).
 
 The planted fault ``gate_one_short`` closes the gate one clk cycle early. Applied by hand to a copy of the project,
 it made 29 of the 57 checks fail in each view (58 failures).
@@ -330,3 +330,50 @@ it made 29 of the 57 checks fail in each view (58 failures).
 The start synchroniser's reset to ones is not visible at the ports. With it changed to zeros on a scratch copy,
 the held start still never fired, because its edge reaches the sequencer two cycles after the release, while ready
 is still low for another 318 cycles. The held-start case therefore checks the ready gating.
+
+Model bench
+-----------
+
+``signoff sim signoff/ott.toml model --corner CORNER`` on 2026-12-23 read the core and regulator from their
+schematics at the typical record's codes (rtrim 4, itrim 6) and 3.3 V, with the trim bench's reading deck. The
+model's temperature terms and its effective ring capacitance are fitted on readings at -10, 40 and 100 degC, and
+the model is then judged at -20, 25 and 110 degC. A frequency difference is turned into degrees with the model's
+own slope at that temperature. The precise step is taken from two precise conversions of the model and the RTL
+in Icarus, at 105 and 115 degC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - VGS_TC_V (mV/K)
+     - -0.880
+     - -0.650
+     - -1.223
+   * - VGS_TC2_V (uV/K2)
+     - -2.86
+     - -1.97
+     - -4.45
+   * - RING_C_F (fF)
+     - 53.15
+     - 57.46
+     - 49.86
+   * - model.agreement_c at -20, 25, 110 degC
+     - -0.73, 0.33, 0.61
+     - -0.56, 0.22, 0.43
+     - -0.89, 0.41, 0.93
+   * - model.precise_step_c (max 0.15)
+     - 0.038
+     - 0.056
+     - 0.025
+   * - CPU, six readings
+     - 614 s
+     - 531 s
+     - 539 s
+
+The agreement at fast and 110 degC is 0.93 degC against the 1 degC limit. The fitted V_GS is a parabola in
+temperature, and the transistors bend further than that outside the fit points, most at fast. Each reading takes
+72 to 129 s of CPU, mostly the 1.35 us that the regulator needs to recover from the ring's start, so the bench
+takes about 10 CPU-minutes a corner against the plan's 5.

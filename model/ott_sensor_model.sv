@@ -9,8 +9,8 @@
 module ott_sensor_model #(
     // threshold reference, V_GS of M1 at 25 C and its drift
     parameter real VGS_25_V       = 0.33,
-    parameter real VGS_TC_V       = -0.853e-3,
-    parameter real VGS_TC2_V      = -3.29e-6,
+    parameter real VGS_TC_V       = -0.880e-3,
+    parameter real VGS_TC2_V      = -2.86e-6,
 
     // R1 in rppd units: the fixed part plus the 4, 2 and 1 unit segments that rtrim shorts
     parameter real R1_UNIT_OHM    = 10.4e3,
@@ -24,7 +24,7 @@ module ott_sensor_model #(
 
     // ring, effective node capacitance with devices and sense buffer
     parameter int  RING_STAGES    = 3,
-    parameter real RING_C_F       = 53.1e-15,
+    parameter real RING_C_F       = 53.15e-15,
 
     // regulator
     parameter real LDO_LINE       = 0.5e-3,

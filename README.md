@@ -55,6 +55,8 @@ The items that are not met yet stand in `signoff/pending` with their reasons.
 | Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.248 V | startup, typical |
 | Count error, fast range | under 2 counts | 2 counts | 0.08 counts (count 356) | system, typical |
 | Done after start, fast range | 7.3 us | 8 us | 7.0 us | system, typical |
+| Precise step at 110 degC | 0.05 degC | 0.15 degC | 0.038, 0.056 and 0.025 degC at typical, slow and fast (model) | model, all corners |
+| Model against transistors, -20, 25 and 110 degC | none | 1 degC | 0.73, 0.56 and 0.93 degC at typical, slow and fast | model, all corners |
 | Logic bench misses, RTL and mapped gates | 0 | 0 | 0 of 57 checks in each view | logic, model defaults |
 
 The ring is three current-starved stages, each loading its node with 37.5 fF of cap_cmim and driving the next
