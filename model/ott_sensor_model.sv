@@ -6,6 +6,8 @@
 // Femtosecond precision keeps the rounding of each half period under 1 ppm of a count.
 `timescale 1ns / 1fs
 
+// The defaults are the typical corner: the temperature terms and RING_C_F as the model bench fitted them on the
+// schematic, the rest from the cells' sizes and the plan's trip levels.
 module ott_sensor_model #(
     // threshold reference, V_GS of M1 at 25 C and its drift
     parameter real VGS_25_V       = 0.33,
@@ -18,6 +20,7 @@ module ott_sensor_model #(
     parameter real R1_TC1         = 170e-6,
 
     // mirror trim, fixed bank plus itrim shunt units over the eight units of the diode M3
+    // The drawn bank has 14 fixed units, which centres the code over the corners.
     parameter int  MIRROR_FIXED_UNITS = 14,
     parameter int  MIRROR_DIODE_UNITS = 8,
     parameter real STARVER_RATIO      = 4.0,
@@ -27,7 +30,7 @@ module ott_sensor_model #(
     parameter real RING_C_F       = 53.15e-15,
 
     // regulator
-    parameter real LDO_LINE       = 0.5e-3,
+    parameter real LDO_LINE       = 0.093e-3,
     parameter real LDO_NOMINAL_V  = 3.3,
     parameter real LDO_DROPOUT_V  = 0.3,
 
