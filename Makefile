@@ -8,13 +8,14 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 LOGIC := $(if $(wildcard flow/synth.mk),$(basename $(notdir $(wildcard rtl/*.sv))))
 
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice)
+WIRED_NETLISTS := $(patsubst cells/%.wires,build/cells/%_wired.spice,$(wildcard cells/*.wires))
 LOGIC_NETLISTS := $(LOGIC:%=build/logic/%.spice)
 
 .PHONY: all cells logic test pytest signoff convert curvature clean
 
 all: cells logic build/layout/ott_core.gds
 
-cells: $(CELL_NETLISTS)
+cells: $(CELL_NETLISTS) $(WIRED_NETLISTS)
 logic: $(LOGIC_NETLISTS)
 
 # xschem wants a writable home for its own state
@@ -22,6 +23,10 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@grep -qi '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# The same leaf with its estimated wire loads, for schematic simulation only, since LVS must not see them
+build/cells/%_wired.spice: build/cells/%.spice cells/%.wires
+	awk -v wires=cells/$*.wires '/^\.ends/ { while ((getline line < wires) > 0) print line } { print }' $< > $@
 
 -include flow/synth.mk
 -include layout/layout.mk

@@ -1,10 +1,10 @@
-* core_freq: sensing core alone on a 1.2 V source, ring frequency at the highest trim codes
+* core_freq: sensing core alone on the 1.2 V vcore, ring frequency at 25 degC and the typical codes
 
-.param rcode=7 icode=15 vcore_level=1.2
-.param bit_high=1.2
+.param rcode=4 icode=6
+.param bit_high={vdd}
 
 * supply through a source resistance
-vsupply supply 0 pwl(0 0 100n {vcore_level})
+vsupply supply 0 pwl(0 0 100n {vdd})
 rsupply supply vcore 10
 
 * static trim codes
@@ -24,7 +24,7 @@ ri2 i2drive itrim2 1k
 ri3 i3drive itrim3 1k
 
 * enable once the reference has settled (about 2.5 us)
-ven endrive 0 pwl(0 0 2.5u 0 2.55u 1.2)
+ven endrive 0 pwl(0 0 2.5u 0 2.55u {vdd})
 ren endrive en 1k
 
 xcore vcore 0 en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
@@ -32,15 +32,17 @@ xcore vcore 0 en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
 * osc load: wire plus one clock pin
 cwire osc 0 10f
 xload q qn osc d resetn vcore 0 sg13g2_dfrbp_1
-vd d 0 0
 rd d 0 1k
-vresetn resetdrive 0 0
-rreset resetdrive resetn 1k
+rreset resetn 0 1k
 
-.tran 0.1n 3.5u 0 0.25n
-.save v(osc)
+.control
+save v(osc)
 
-.meas tran edge_first when v(osc)=0.6 rise=1 td=3.0u
-.meas tran edge_last when v(osc)=0.6 rise=6 td=3.0u
-.meas tran freq_mhz param='5/(edge_last-edge_first)/1e6'
+* The bias wanders by about 1.5 % for 3 us after the ring starts (slow corner), so the window opens at 6 us.
+tran 0.1n 6.5u 0 0.25n
+meas tran edge_first when v(osc)=0.6 rise=1 td=6.0u
+meas tran edge_last when v(osc)=0.6 rise=11 td=6.0u
+let freq_mhz = 10/(edge_last-edge_first)/1e6
+print freq_mhz
+.endc
 .end

@@ -11,5 +11,5 @@ build/layout/ott_core.gds: layout/ott_core.tcl layout/extblock.py
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/ott_core.tcl) > magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
 
-doc/ott_core.png: build/layout/ott_core.gds
-	$(PYTHON_EXE) -c "import klayout.lay as lay; v = lay.LayoutView(); v.load_layout('$<'); v.max_hier(); v.zoom_fit(); v.save_image('$@', 1200, 600)"
+doc/ott_core.png: build/layout/ott_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
