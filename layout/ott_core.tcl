@@ -382,7 +382,8 @@ proc sense_buffer {k xn} {
     set xa [expr {$xn-4.0}]
     set xb [expr {$xn-2.0}]
     set xr [expr {$xn-3.45}]
-    set xs [expr {$xn-2.85}]
+    set xs [expr {$xn-1.4}]
+    set xo [expr {$xn-0.6}]
     mos MSA${k}P sg13_lv_pmos 0.6 0.5 $xa 17.33 1 1
     mos MSA${k}N sg13_lv_nmos 0.3 0.5 $xa 12.68
     mos MSB${k}P sg13_lv_pmos 0.6 0.13 $xb 17.33
@@ -396,23 +397,23 @@ proc sense_buffer {k xn} {
     via via3 metal3 metal4 $xr 18.1
     via via3 metal3 metal4 $xr 13.3
 
-    # senseb
+    # senseb, on a riser 2 um from the ring's to keep their coupling small
     drop [expr {$xa+0.44}] 17.33 16.4
     drop [expr {$xa+0.44}] 12.68 11.3
     h3 16.4 [expr {$xa+0.25}] [expr {$xs+0.19}]
     h3 11.3 [expr {$xa+0.25}] [expr {$xs+0.19}]
     via via2 metal2 metal3 $xb 18.1
     via via2 metal2 metal3 $xb 13.3
-    h3 18.1 [expr {$xs-0.19}] [expr {$xb+0.19}]
-    h3 13.3 [expr {$xs-0.19}] [expr {$xb+0.19}]
+    h3 18.1 [expr {$xb-0.19}] [expr {$xs+0.19}]
+    h3 13.3 [expr {$xb-0.19}] [expr {$xs+0.19}]
     v4 $xs 11.3 18.1 11.3 16.4 13.3 18.1
 
     # sense k onto the switch riser of the column at xn
     drop [expr {$xb-0.255}] 17.33 15.8
     drop [expr {$xb-0.255}] 12.68 11.9
     h3 15.8 [expr {$xb-0.455}] [expr {$xn+2.39}]
-    h3 11.9 [expr {$xb-0.455}] [expr {$xn-1.01}]
-    v4 [expr {$xn-1.2}] 11.9 15.8 11.9 15.8
+    h3 11.9 [expr {$xb-0.455}] [expr {$xo+0.19}]
+    v4 $xo 11.9 15.8 11.9 15.8
     via via3 metal3 metal4 [expr {$xn+2.2}] 15.8
 
     # supplies
@@ -590,9 +591,9 @@ proc oscillator {} {
     via via2 metal2 metal3 $xb2 13.4
     h3 18.3 [expr {$xb2-0.19}] [expr {$x0-5.01}]
     h3 13.4 [expr {$xb2-0.19}] [expr {$x0-5.01}]
-    h3 14.6 [expr {$x0-5.39}] [expr {$x0-1.01}]
+    h3 14.6 [expr {$x0-5.39}] [expr {$x0-0.41}]
     v4 [expr {$x0-5.2}] 13.4 18.3 13.4 14.6 18.3
-    via via3 metal3 metal4 [expr {$x0-1.2}] 14.6
+    via via3 metal3 metal4 [expr {$x0-0.6}] 14.6
     drop [expr {$xb2-0.255}] 17.33 16.4
     drop [expr {$xb2+0.255}] 17.33 15.2
     drop [expr {$xb2-0.255}] 12.68 11.9
