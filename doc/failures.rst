@@ -208,3 +208,82 @@ Trim readings on the extracted core
    0.2 % with the window at 2.95 us (typical, -10 degC, 2026-12-23), so readings of the extracted core need both a
    later window and a finer step, about twice the CPU of a schematic reading. The trim bench keeps its schematic
    window until the extracted core is in.
+
+Drawn core
+----------
+
+What the first drawn ring lost
+   The first drawn core ran at 46.1, 44.9 and 25.8 MHz at the top codes against 98.4, 97.3 and 51.5 MHz on its
+   schematic. Its layout script placed rows and assigned channel tracks by rule, so every ring node went through
+   four channels (62 to 104 um of Metal3 and a Metal4 spine) and sense3 through 213 um. The sense-buffer nodes
+   carried 9 to 35 fF of wire against 3 fF of devices, and a buffer's delay is set by its first inverter on a
+   slow ramp, which does not scale with C vcore / I. Every device and wire is now drawn from coordinates in the
+   script. Each stage is a column of starver PMOS, switches and starver NMOS with its load beside the output
+   node, and each sense buffer stands at the head of the column that it drives. Its first inverter takes the ring
+   node from the riser that already joins the drains and the load, and its output reaches the next switches over
+   about 5 um. Stage 3's buffer stands ahead of stage 1, so ring3 rather than sense3 makes the return (40 um of
+   Metal5 below the p-tap).
+
+Floating starver fingers and an open r1top
+   The first LVS of the redrawn core found two extra PMOS and r1top split in two. The pbias bus stopped short of
+   the last two gate contacts of MPS3, so those fingers floated, and the r1top riser in the core level was drawn
+   in the resistor trim's own coordinates and missed its pin. Both wires now reach their pins.
+
+Trim array far from an n-tap
+   KLayout's LU.a rule flagged 34 PMOS in the lower rows of the trim array and its gate switches, more than 20 um
+   from the only n-tap at the top of the well. A second n-tap row runs between the array and the switches.
+
+Trim diode away from its units
+   M3 is the diode of the trim mirror too, but it sat in the reference about 20 um from the trim units, with the
+   gate switches between them. The trim cell is now placed flipped onto the reference, so its bottom dummy row
+   lies 3.6 um above the mirror's first row on the same 5.6 um column pitch, and both share the n-tap between
+   them. M7 moved to the right of the trim array, and the guard ring and a second p-tap row now take in both
+   arrays (the p-tap keeps M1, M2 and M8 within 20 um of a substrate tie, LU.b).
+
+Ring read before the bias settles
+   core_freq first read the ring from 3 us, 0.5 us after it starts. On the plain ring's drawing the slow corner
+   then read 45.80 MHz on one floorplan and 44.73 MHz on the next, with the same devices and within 2 % of the
+   same capacitance on every net. A longer run showed that both wander between 44.5 and 45.8 MHz for about 3 us
+   after the start and agree from 6 us, and at typical the reading fell by 2 % by 6 us and then held within
+   0.02 %. The window now opens at 6 us, which costs about three times the CPU of the bench.
+
+Kit gate contact on the first sense inverter
+   The first drawing of the sense-buffered ring failed M2.b twelve times. The kit's gate contact on the 0.6/0.5 um
+   PMOS of each first sense inverter comes within 0.15 um of that device's drain and source Metal2. Those devices
+   now get the script's own raised gate contact, as the short devices already did.
+
+Sense riser beside the ring riser
+   In the first sense-buffered drawing the senseb riser ran 0.6 um from the ring node's riser over 6 um, and the
+   extraction put 1.8 fF between ring1 and senseb1, which swing in opposite directions. The senseb riser now
+   stands 2 um away, behind the second inverter, and the coupling is 0.67 fF.
+
+Ring wiring on the sense-buffered drawing
+   The extracted ring nodes carry 7.9, 7.9 and 11.3 fF of wiring (ring3 with its return), the sense nodes 6.2,
+   6.2 and 9.9 fF (sense3 with the output buffer's gates), the senseb nodes 3.9 to 4.2 fF and the stack nodes 4.4
+   to 5.6 fF. Most of it is coupling to the supply and stack tracks beside them at minimum space. With these
+   loads on the schematic as cparasitic (``cells/ott_oscillator.wires``), schematic and extraction agree within
+   3 %, so the loss is the wiring itself and not the coupling between ring and sense nodes. Against the schematic
+   without wire loads the drawn ring keeps 0.76 to 0.77 of the frequency (25 degC, rtrim 4, itrim 6,
+   ``signoff sim signoff/core.toml core_freq --corner typical,slow,fast``, with ``--schematic -D wires=_wired``
+   and with ``--schematic`` alone, 2026-12-23, 4.5 to 6 CPU-minutes a run).
+
+   ======== ============ ===================== ======================== ======================
+   Corner   Extracted    Schematic with wires  Schematic without wires  Extracted over plain
+   ======== ============ ===================== ======================== ======================
+   typical  47.23 MHz    47.25 MHz             61.72 MHz                0.765
+   slow     43.30 MHz    42.20 MHz             57.05 MHz                0.759
+   fast     50.53 MHz    52.05 MHz             65.77 MHz                0.768
+   ======== ============ ===================== ======================== ======================
+
+Ring below 55 MHz at the typical codes
+   core_freq_min asks for at least 55 MHz at 25 degC with rtrim 4 and itrim 6 at every corner. The schematic
+   meets it with 2 MHz to spare at slow, but the extracted ring gives 47.2, 43.3 and 50.5 MHz. The loads were
+   sized for about 1 fF of wire a node, and a node now carries 8 to 11 fF beside its 37.5 fF cap_cmim and about
+   5 fF of devices. By the frequency ratio, getting back to the schematic's takes CL near 25 fF or less wiring, and
+   either moves the trim record and k, so the row stays open until the loads are resized for the drawing.
+
+Drain swaps that LVS can't see
+   The units of M3, M4 and M5 share gate, source and size, and so do the trim units that drive iout, so a drain swap
+   between two of those units leaves every net with the same number of fingers and netgen matches it. The planted
+   layout fault swaps the drains of the ring's bias diode MPD and the stage-1 starver MPS1 instead, which differ in
+   width, and LVS reports both devices.

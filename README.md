@@ -41,8 +41,10 @@ second-order curve (package `ott_thermometer`). The macro runs from a 2.7 to 3.6
 
 The figures below are from the schematic netlists (xschem leaves, the Yosys SPICE of the logic) in ngspice, from
 the sign-off run of `.ci/run` on a clean clone on 2026-12-23 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the
-drawn core, 197 CPU-minutes and 27.5 minutes on 8 cores) and the single-bench runs recorded in `doc/runs.rst`. The sensing core is drawn (`signoff/core.toml`: DRC clean, LVS match), but its
-ring runs at half the schematic's frequency, so the macro's benches still simulate the core from its schematic.
+drawn core, 197 CPU-minutes and 27.5 minutes on 8 cores) and the single-bench runs recorded in `doc/runs.rst`. The sensing core is drawn (`signoff/core.toml`: DRC clean, LVS match, 19,037 um2).
+Its extracted ring runs within 3 % of the schematic with the drawn wire loads, but at 0.77 of the schematic
+without them, so the macro's benches still simulate the core from its schematic until the ring's loads are
+resized for that wiring.
 The items that are not met yet stand in `signoff/pending` with their reasons.
 
 | Figure | Plan target | Limit | Result | Run |
