@@ -48,7 +48,8 @@ signoff/ott.toml trim --samples 0 --at fit=1``, schematic, trtol 7), read with t
 The ring alone at a fixed 2.5 uA bias (``signoff sim signoff/ott.toml core_tc --corner typical``) gives 62.0,
 63.2, 64.8 and 65.5 MHz at -20, 25, 85 and 110 degC, f/I from 25 to 85 degC of 1.025, in 70 s of CPU. The
 crossings are in ``doc/crossings.rst`` and the drawn core's own run in ``signoff/core.toml``
-(``signoff run signoff/core.toml``: DRC clean, LVS match, 2.8 CPU-minutes).
+(``signoff run signoff/core.toml -j 2``: DRC clean, LVS match, the layout fault caught, 12.3 CPU-minutes and
+8.2 minutes on 2 cores). Its ring frequencies come from the extraction and stand in ``doc/failures.rst``.
 
 The supply bench at typical (``signoff sim signoff/ott.toml supply --corner typical``, 15 CPU-minutes) reads
 48.5 uA from the rail: 37.5 uA for the analog macro with ott_gate_sync and the ring running, 5.0 uA for the
