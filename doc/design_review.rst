@@ -187,32 +187,35 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
        operating point at typical and slow, start-up at one crossing.
      - high
      - Every node of the stopped ring parked to a rail by a minimum device. The loop bench's heavy-load reference
-       diode is hinted, since a 60 uA step into it threw the first Newton step to NaN.
+       diode is hinted, since a 60 uA step into it threw the first Newton step to NaN. The system bench still stops
+       with the sense-buffered ring running, and the loop bench's heavy-load point at slow still fails (pending).
      - function, fast_done, phase_margin, vcore_peak_system, single_release and reference_drift at every corner.
    * - M7
      - The drawn ring runs at half its schematic's frequency, because the sense-buffer nodes carry 9 to 35 fF of
        wire whose delay does not follow the current.
      - high
-     - Plain starved stages were drawn as columns with their loads beside each node and ran within 3 % of their
-       schematic with wire loads, but missed the error row with one shared k by up to 4.7 degC
-       (``doc/failures.rst``). The ring stays sense-buffered, to be drawn compact.
+     - Plain starved stages were drawn as columns and ran within 3 % of their schematic with wire loads, but missed
+       the error row with one shared k by up to 4.7 degC (``doc/failures.rst``). The sense-buffered ring is drawn
+       with each stage as a column and its sense buffer at the head of the column it drives: it runs within 3 % of
+       its schematic with the wire loads of ``cells/ott_oscillator.wires`` and at 0.77 of it without them.
      - ``core_freq`` in ``signoff/core.toml``; error_extracted (pending).
    * - M8
      - The layout script holds a row placer and channel router that send each ring node through four channels.
      - medium
-     - Devices placed and nets drawn from coordinates, with the ring redrawn (pending with M7).
+     - Devices placed and nets drawn from coordinates in ``layout/ott_core.tcl``.
      - Read at review.
    * - M9
      - The reference mirror is interleaved without end dummies, M1 sits two rows away and the trim diode 100 um
        from its units.
      - medium
-     - M3, M4 and M5 common-centroid with end dummies, M1 beside the mirror and the diode inside the unit array,
-       drawn with M7 (pending).
+     - M3, M4 and M5 common-centroid in two rows with end dummies, M1 in the row under the mirror, the trim array
+       flipped onto the mirror in one guard ring.
      - error_mismatch on the extracted core.
    * - M10
      - core_freq_max cannot fail on a slow drawn ring.
      - medium
-     - A lower bound of about 55 MHz at 25 degC and the typical codes, with the compact ring (pending).
+     - core_freq_min, at least 55 MHz at 25 degC and the typical codes. The drawn ring gives 47.2, 43.3 and 50.5
+       MHz, so the loads must shrink with the next trim refit (pending).
      - ``signoff/core.toml`` at three corners.
    * - M11
      - hv NMOS at 0.5 um and hv gates swinging the whole 3.6 V rail, against the process specification's 3.3 V for
