@@ -352,3 +352,12 @@ Drain swaps that LVS can't see
    between two of those units leaves every net with the same number of fingers and netgen matches it. The planted
    layout fault swaps the drains of the ring's bias diode MPD and the stage-1 starver MPS1 instead, which differ in
    width, and LVS reports both devices.
+
+System bench stops at typical
+   After the ring parks, the typical-record codes and the redesigned supply-good cells came in, the system bench
+   stops at typical as well, 4 to 8 us after the ring starts (42.3 us). Copies of the deck with the earlier codes
+   (rtrim 4, itrim 4), the earlier supply-good, level-shifter, regulator and bias cells, the ring parks removed, a
+   0.25 ns step cap or gmin of 1e-10 stopped at 40.3, 40.7, 38.6, 41.4 and 42.3 us (2026-12-23), so no single change
+   brings the stop in, and the earlier pass at typical was not robust. At the last accepted point before a stop
+   every node is finite and the step had grown from 0.05 to 0.8 ns over seven steps while a ring node was moving.
+   The plain ring ran the same deck to the end at all three corners.
