@@ -49,6 +49,11 @@ if tend ge 60.9u
 set filetype=binary
 write hv_nodes.raw
 
+* waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vdda) v(vcore) v(sgood)
+
 * reference, read as the voltage across the trimmed R1
 meas tran ref_final avg v(xcore.r1top) from=56u to=61u
 meas tran vcore_peak max v(vcore)
