@@ -359,7 +359,7 @@ the worst measured corner, and a corner that was not measured is named so, with 
      - 1.87
      - 2.37
      - 0.63
-     - schematic core
+     - schematic core, not the extracted one (error_extracted)
      - T (1.53, 1.84 and 2.32 in S)
    * - supply shift, 2.7 to 3.6 V (degC)
      - 1
@@ -372,8 +372,8 @@ the worst measured corner, and a corner that was not measured is named so, with 
    * - error, ten mismatch samples (degC, stretch)
      - 1.5
      - 1.46 to 2.19
-     - not run
-     - not run
+     - not recorded
+     - not recorded
      - missed in 9 of 10
      - schematic core
      - S
@@ -492,8 +492,8 @@ the worst measured corner, and a corner that was not measured is named so, with 
    * - setup and hold slack, slow and fast Liberty, 5 % derate (ns, at least)
      - 0
      - 4.44, 0.116
-     - in the typical run
-     - in the typical run
+     - in the flow's own corners
+     - in the flow's own corners
      - 0.116
      - routed logic (OpenROAD)
      - B, flow
@@ -688,8 +688,8 @@ These items of ``signoff/pending``, and one stop that run U met, bear on the fig
 System bench at slow and fast
    The whole-macro bench stops with 'timestep too small' 2 to 7 us after the ring starts at slow and fast, with
    every node NaN. The count error, the done time, the vcore peak through a conversion, the single release and the
-   reference drift are therefore measured at typical alone. The trim and start-up benches, which run the same
-   analog blocks, finish at every corner.
+   reference drift are therefore measured at typical alone. The trim bench, which runs the core and the regulator
+   with the ring running, finishes at every corner.
 
 Regulator margin at slow
    The regulator-loop bench's heavy-load operating point fails at slow, so no phase margin is read there. The
@@ -700,7 +700,7 @@ Error on the drawn core
    The specification judges the error on the extracted core with its regulator. The drawn ring carries 20 to 35 fF
    of wiring on each node against its 37.5 fF loads and runs at about half the schematic's frequency, so every
    macro bench still simulates the core's schematic, and its leaves run without estimated wire loads. The ring
-   must be redrawn compact and k refitted on the extraction before the error figures hold for silicon.
+   must be redrawn compact and k refitted on the extraction before the error is shown on the drawn core.
 
 M1 inversion
    The reference's threshold device M1 runs in moderate inversion, not in the weak inversion that the design aims
@@ -728,5 +728,6 @@ Plots
 -----
 
 The plots are drawn by ``python3 doc/plots.py`` from the run folders of runs T and U (``build/signoff/sheet`` and
-``build/signoff/sheet-startup``). The script needs matplotlib (``python3 -m pip install matplotlib``), and CI
-does not run it.
+``build/signoff/sheet-startup``). It reads the trim bench's ``command.log`` at each corner and the
+``startup_wave.txt`` that the start-up bench writes in each run folder. The script needs matplotlib (``python3 -m
+pip install matplotlib``), and CI does not run it.
