@@ -649,9 +649,10 @@ Rail dips
    A rail that falls below the falling trip (2.169, 2.175 and 2.174 V at typical, slow and fast) drops supply-good.
    The ring stops and the logic is reset at once, so ring_en, ready and done fall and a conversion in progress is
    abandoned. Once the rail is back above the rising trip, power-up runs again and ready returns 320 clk cycles
-   after sgood. The supply_good bench takes the comparator through a dip from the corner's rail to 1.8 V for 10 us,
-   and the logic bench runs a brown-out in the middle of a conversion and a clean conversion after it. A dip that stays above the
-   falling trip but below 2.7 V leaves the macro running, and its reading there is not specified.
+   after sgood. The supply_good bench takes the comparator through a dip from the corner's rail to 1.8 V for
+   10 us, and the logic bench runs a brown-out in the middle of a conversion and a clean conversion after it. A dip
+   that stays above the falling trip but below 2.7 V leaves the macro running, and its reading there is not
+   specified.
 
 Rail slew
    The rail must rise no faster than the tested 10 us ramp (0.36 V/us to 3.6 V). A 0.6 V rail step in 0.1 us took
