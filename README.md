@@ -40,37 +40,39 @@ second-order curve (package `ott_thermometer`). The macro runs from a 2.7 to 3.6
 ## Results
 
 The figures below are from the schematic netlists (xschem leaves, the Yosys SPICE of the logic) in ngspice, from
-the sign-off run of `.ci/run` on a clean clone on 2026-12-23 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the
-drawn core, 197 CPU-minutes and 27.5 minutes on 8 cores) and the single-bench runs recorded in `doc/runs.rst`. The sensing core is drawn (`signoff/core.toml`: DRC clean, LVS match, 19,037 um2).
-Its extracted ring runs within 3 % of the schematic with the drawn wire loads, but at 0.77 of the schematic
-without them, so the macro's benches still simulate the core from its schematic until the ring's loads are
-resized for that wiring.
-The items that are not met yet stand in `signoff/pending` with their reasons.
+the sign-off run of `.ci/run` on a clean clone on 2026-12-23 (`doc/runs.rst`, section Fourth revision) and the
+single-bench runs recorded in `doc/runs.rst`. The sensing core is drawn from coordinates (`signoff/core.toml`: DRC
+clean, LVS match, 19,037 um2). Its extracted ring runs within 3 % of the schematic with the drawn wire loads, but
+at 0.77 of the schematic without them, so the macro's benches still simulate the core from its schematic until the
+ring's loads are resized for that wiring. The items that are not met yet stand in `signoff/pending` with their
+reasons.
 
 | Figure | Plan target | Limit | Result | Run |
 |---|---|---|---|---|
-| Error after trim, -20 to 110 degC | 1.5 degC | 3 degC | 1.5, 1.8 and 2.3 degC at typical, slow and fast | trim, sign-off run |
-| Oscillator frequency at 25 degC, trimmed | about 60 MHz | below 200 MHz | 58.8 MHz | trim, sign-off run, typical |
-| Fast step at 110 degC | 0.78 degC | 1 degC | 0.57 to 0.76 degC | trim, all corners |
+| Error after trim, -20 to 110 degC | 1.5 degC | 3 degC | 1.48, 1.87 and 2.37 degC at typical, slow and fast | trim, schematic core |
+| Oscillator frequency at 25 degC, trimmed | about 60 MHz | below 200 MHz | about 59 MHz | trim, typical |
+| Fast step at 110 degC | 0.78 degC | 1 degC | 0.42 to 0.76 degC | trim, all corners |
+| Drawn ring at 25 degC, typical codes | about 60 MHz | at least 55 MHz | 47.2, 43.3 and 50.5 MHz extracted (missed) | core_freq, signoff/core.toml |
 | Supply current, 3.3 V, 25 degC | 42 uA | 100 uA (stretch 40 uA) | 48.5 uA | supply, typical |
-| Regulator phase margin, ring stopped and running | 55 degrees | 50 degrees | 57.2 and 75.5 degrees at fast; not read at typical and slow | ldo_loop, sign-off run |
-| Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.213 to 1.230 V | startup, every corner at -20 and 110 degC |
+| Regulator phase margin, ring stopped | 55 degrees | 50 degrees | 63.9 at typical, 57.2 at fast; not read at slow | ldo_loop |
+| Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.201 to 1.230 V | startup, every corner at -20 and 110 degC |
 | Supply-good rising and falling rail | below 2.6 V | 2.6 V rising | 2.47 to 2.48 V rising, 2.17 V falling | supply_good, every corner |
 | Largest hv gate voltage, 3.6 V rail | 3.3 V | 3.3 V | 2.87 V | supply_good and startup, every corner |
-| Count error, fast range | under 2 counts | 2 counts | 0.08 counts (count 356) | system, typical |
-| Done after start, fast range | 7.3 us | 8 us | 7.0 us | system, typical |
+| Count error, fast range | under 2 counts | 2 counts | not read: the system bench stops after the ring starts | system |
 | Precise step at 110 degC | 0.05 degC | 0.15 degC | 0.038, 0.056 and 0.025 degC at typical, slow and fast (model) | model, all corners |
 | Model against transistors, -20, 25 and 110 degC | none | 1 degC | 0.73, 0.56 and 0.93 degC at typical, slow and fast | model, all corners |
 | Logic bench misses, RTL and mapped gates | 0 | 0 | 0 of 57 checks in each view | logic, model defaults |
+| Outputs unknown after reset, RTL and mapped gates | 0 | 0 | 0 | reset |
+| Logic flow: routing violations, setup and hold slack | 0, positive | 0, 0 ns | 0, 4.44 ns and 0.116 ns | flow (ORFS, slow and fast Liberty, 5 % derate) |
 
 The ring is three current-starved stages, each loading its node with 37.5 fF of cap_cmim and driving the next
 stage's switches through a two-inverter sense buffer, so that its period is close to N C vcore / I at every
-corner. The error row is met at the three corners on the schematic, and at the six process crossings that run
-outside CI (`make crossings`, `doc/crossings.rst`). The supply current is 48.5 uA against the 40 uA stretch: the
-analog macro with the gate synchroniser draws 37.5 uA with the ring running, the transistor counter 5.0 uA at
-61 MHz and the control logic 6.0 uA through the gate. The whole-macro system bench stops with 'timestep too
-small' after the ring starts at slow and fast, and the regulator-loop bench's operating point fails at typical and
-slow, so those rows stand open (`doc/failures.rst`).
+corner. A plain starved ring was drawn and extracted as well, but with one shared k it read up to 4.7 degC off,
+against 3 degC (`doc/failures.rst`). The supply current is 48.5 uA against the 40 uA stretch: the analog macro with
+the gate synchroniser draws 37.5 uA with the ring running, the transistor counter 5.0 uA at 61 MHz and the control
+logic 6.0 uA through the gate. The whole-macro system bench stops with 'timestep too small' a few microseconds
+after the ring starts at every corner, and the regulator-loop bench's heavy-load operating point fails at slow,
+so those rows stand open (`doc/failures.rst`). The datasheet is `doc/datasheet.rst`.
 
 ## Running it
 
@@ -79,7 +81,8 @@ One fast conversion at the typical corner, printing the count and the temperatur
     make convert
 
 The system bench runs at trtol 7 and the trim bench at trtol 1, so the reading carries the system bench's step
-error (step_convergence in `signoff/pending`).
+error (step_convergence in `signoff/pending`). The system bench now stops before its conversion (function in
+`signoff/pending`), so `make convert` ends with an error until that stop is found.
 
 The tests (the trim package's tests, then the whole sign-off run):
 
