@@ -441,3 +441,34 @@ The agreement at fast and 110 degC is 0.93 degC against the 1 degC limit. The fi
 temperature, and the transistors bend further than that outside the fit points, most at fast. Each reading takes
 72 to 129 s of CPU, mostly the 1.35 us that the regulator needs to recover from the ring's start, so the bench
 takes about 10 CPU-minutes a corner against the plan's 5.
+
+Fourth revision
+---------------
+
+The ring stays sense-buffered with every stopped node parked, the supply-good comparator and level shifter keep
+every hv gate under 3.3 V, and the core is drawn from coordinates. Single runs on 2026-12-23, one thread a
+simulation:
+
+- ``signoff sim signoff/ott.toml trim --samples 0 --corner typical,slow,fast -j 1`` (trtol 1): rtrim 3, 0 and 7,
+  itrim 6, 11 and 2, error 1.48, 1.87 and 2.37 degC, fast step 0.58, 0.76 and 0.42 degC, slope at 110 degC 268,
+  205 and 376 kHz/degC, 17.8 to 19.4 CPU-minutes a corner.
+- ``signoff sim signoff/ott.toml ldo_loop --corner typical``: 63.9 degrees at the light load and 91.6 at the
+  heavy load with the ring stopped. At slow the heavy-load operating point fails.
+- ``signoff sim signoff/ott.toml system --corner slow,fast``: stops at 44.5 and 40.8 us, 25.7 CPU-minutes for both.
+  ``make convert`` at typical stops at 42.3 us.
+- ``signoff run signoff/core.toml -j 2`` on the redrawn core: DRC clean, LVS match, the planted drain swap caught,
+  core_freq 47.2, 43.3 and 50.5 MHz at typical, slow and fast, 12.3 CPU-minutes.
+- ``make curvature`` on the plain ring, schematic and extracted (since withdrawn, ``doc/failures.rst``): 24 and
+  100 CPU-minutes for the three corners, the latter with the reading window at 2.2 us.
+
+The sign-off run of ``.ci/run`` on a clean clone of the sources before the model bench's time-out was raised
+(2026-12-23, 8 cores, the spec group 53 minutes) met every row that is not in ``signoff/pending`` except
+precise_step and model_agreement, whose model bench at typical and fast hit its 10-minute time-out on the loaded
+machine. Its figures: error 1.48, 1.87 and 2.37 degC at typical, slow and fast (rtrim 3, 0 and 7, itrim 6, 11 and
+2, 24 to 25 CPU-minutes a corner), supply shift 0.069 degC, fast step at most 0.764 degC, error over the ten
+mismatch samples 1.44 to 2.24 degC (stretch row missed in nine), phase margin at least 57.4 degrees, 48.5 uA from
+the rail, start-up settled within 1.08 us with vcore at most 1.230 V, supply-good rising at 2.479 V (2.498 V worst
+sample), largest hv gate 2.875 V, logic bench and reset test 0, flow 0 violations, 4.44 ns setup and 0.116 ns hold
+slack, both planted faults of ``signoff/ott.toml`` caught. The system bench stopped at every corner
+(``signoff/pending``). ``signoff/core.toml`` in the same run: DRC clean, LVS match, extraction, the planted
+layout fault caught, core_freq_min missed (pending).
