@@ -462,7 +462,7 @@ simulation:
   100 CPU-minutes for the three corners, the latter with the reading window at 2.2 us.
 
 The sign-off run of ``.ci/run`` on a clean clone of the sources before the model bench's time-out was raised
-(2026-12-23, 8 cores, the spec group 53 minutes) met every row that is not in ``signoff/pending`` except
+(2026-12-23, 8 cores, 384 CPU-minutes and 58 minutes in all, against the plan's 240 CPU-minutes) met every row that is not in ``signoff/pending`` except
 precise_step and model_agreement, whose model bench at typical and fast hit its 10-minute time-out on the loaded
 machine. Its figures: error 1.48, 1.87 and 2.37 degC at typical, slow and fast (rtrim 3, 0 and 7, itrim 6, 11 and
 2, 24 to 25 CPU-minutes a corner), supply shift 0.069 degC, fast step at most 0.764 degC, error over the ten
@@ -472,3 +472,7 @@ sample), largest hv gate 2.875 V, logic bench and reset test 0, flow 0 violation
 slack, both planted faults of ``signoff/ott.toml`` caught. The system bench stopped at every corner
 (``signoff/pending``). ``signoff/core.toml`` in the same run: DRC clean, LVS match, extraction, the planted
 layout fault caught, core_freq_min missed (pending).
+
+The model bench alone afterwards (``signoff sim signoff/ott.toml model --corner typical,slow,fast -j 3``, 30-minute
+time-out) met both rows: agreement 0.67, 0.53 and 0.93 degC, precise step 0.038, 0.056 and 0.025 degC at typical,
+slow and fast.
