@@ -21,7 +21,7 @@ reset-test: build/logic/reset_rtl.vvp build/logic/reset_gates.vvp
 	done; done
 
 # Self-checking bench around the sensor model, on the RTL and on the mapped gates
-LOGIC_BENCH := benches/logic_bench.sv model/ott_sensor_model.sv
+LOGIC_BENCH := benches/logic_bench.sv model/ott_sensor_model.sv flow/orfs/ott_digital.sv
 
 build/logic/logic_rtl.vvp: $(LOGIC_BENCH) $(LOGIC_RTL)
 	@mkdir -p $(@D)

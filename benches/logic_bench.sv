@@ -29,7 +29,7 @@ module logic_bench;
 
     real vcore, reference_a, frequency_hz;
     logic sgood, model_osc, osc;
-    logic gate, clear, ring_en, ready, done, gclk;
+    logic ring_en, ready, done;
     logic [14:0] count;
 
     int failures;
@@ -53,30 +53,17 @@ module logic_bench;
     // The saturation case swaps in a 400 MHz clock, above anything the ring makes at any code.
     assign osc = overdrive ? fast_osc : model_osc;
 
-    ott_control control (
+    ott_digital digital (
         .clk    (clk),
         .rst_n  (rst_n),
         .sgood  (sgood),
         .start  (start),
         .range  (range),
-        .gate   (gate),
-        .clear  (clear),
+        .osc    (osc),
         .ring_en(ring_en),
         .ready  (ready),
-        .done   (done)
-    );
-
-    ott_gate_sync gate_sync (
-        .osc  (osc),
-        .gate (gate),
-        .clear(clear),
-        .gclk (gclk)
-    );
-
-    ott_counter counter (
-        .gclk (gclk),
-        .clear(clear),
-        .count(count)
+        .done   (done),
+        .count  (count)
     );
 
     // clocks
@@ -100,7 +87,7 @@ module logic_bench;
     always @(posedge sgood) release_time = $realtime;
     always @(posedge ring_en) ring_en_rise = $realtime;
     always @(posedge ready) ready_rise = $realtime;
-    always @(posedge clear) clear_rise = $realtime;
+    always @(posedge digital.clear) clear_rise = $realtime;
     always @(posedge model_osc) osc_edges++;
 
     // The clk edge is recorded before the flops update in the same time step, so a done that falls on
@@ -115,12 +102,12 @@ module logic_bench;
         done_rises++;
     end
 
-    always @(posedge gate) begin
+    always @(posedge digital.gate) begin
         gate_rise = $realtime;
         gate_rises++;
     end
 
-    always @(negedge gate) gate_fall = $realtime;
+    always @(negedge digital.gate) gate_fall = $realtime;
 
     // checking
     function automatic void check(input string name, input bit pass, input string detail);
@@ -281,14 +268,14 @@ module logic_bench;
             range = 1'b1;
             start = 1'b1;
             repeat (300) @(posedge clk);
-            check({name, "_gate_open"}, gate === 1'b1 && osc !== 1'bx, "conversion under way at the dip");
+            check({name, "_gate_open"}, digital.gate === 1'b1 && osc !== 1'bx, "conversion under way at the dip");
         end
 
         rail_to(BROWNOUT_V);
         #200;
         check({name, "_reset"}, sgood === 1'b0 && ready === 1'b0 && ring_en === 1'b0 && done === 1'b0 &&
-                                gate === 1'b0,
-              $sformatf("sgood %b ready %b ring_en %b done %b gate %b", sgood, ready, ring_en, done, gate));
+                                digital.gate === 1'b0,
+              $sformatf("sgood %b ready %b ring_en %b done %b gate %b", sgood, ready, ring_en, done, digital.gate));
 
         edges = osc_edges;
         #1000;

@@ -22,7 +22,7 @@ STEP_TEMPERATURES = (105.0, 115.0)
 RAIL = 3.3
 
 MODEL_SOURCE = ROOT / "model/ott_sensor_model.sv"
-LOGIC_SOURCES = [ROOT / "benches/model_bench.sv", MODEL_SOURCE] + sorted((ROOT / "rtl").glob("*.sv"))
+LOGIC_SOURCES = [ROOT / "benches/model_bench.sv", MODEL_SOURCE, ROOT / "flow/orfs/ott_digital.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
 KIT_VERILOG = ["libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v", "libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
 
 

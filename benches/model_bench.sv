@@ -15,7 +15,7 @@ module model_bench;
 
     real vcore, reference_a, frequency_hz;
     logic sgood, osc;
-    logic gate, clear, ring_en, ready, done, gclk;
+    logic ring_en, ready, done;
     logic [14:0] count;
 
     // fitted parameters, written by the model bench
@@ -35,30 +35,17 @@ module model_bench;
         .osc         (osc)
     );
 
-    ott_control control (
+    ott_digital digital (
         .clk    (clk),
         .rst_n  (rst_n),
         .sgood  (sgood),
         .start  (start),
         .range  (range),
-        .gate   (gate),
-        .clear  (clear),
+        .osc    (osc),
         .ring_en(ring_en),
         .ready  (ready),
-        .done   (done)
-    );
-
-    ott_gate_sync gate_sync (
-        .osc  (osc),
-        .gate (gate),
-        .clear(clear),
-        .gclk (gclk)
-    );
-
-    ott_counter counter (
-        .gclk (gclk),
-        .clear(clear),
-        .count(count)
+        .done   (done),
+        .count  (count)
     );
 
     initial begin
