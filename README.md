@@ -54,7 +54,7 @@ reasons.
 | Fast step at 110 degC | 0.78 degC | 1 degC | 0.42 to 0.76 degC | trim, all corners |
 | Drawn ring at 25 degC, typical codes | about 60 MHz | at least 55 MHz | 47.2, 43.3 and 50.5 MHz extracted (missed) | core_freq, signoff/core.toml |
 | Supply current, 3.3 V, 25 degC | 42 uA | 100 uA (stretch 40 uA) | 48.5 uA | supply, typical |
-| Regulator phase margin, ring stopped | 55 degrees | 50 degrees | 63.9 at typical, 57.2 at fast; not read at slow | ldo_loop |
+| Regulator phase margin, ring stopped | 55 degrees | 50 degrees | at least 57.4 degrees at every corner (slow through the fallback operating point) | ldo_loop, sign-off run, schematic |
 | Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.201 to 1.230 V | startup, every corner at -20 and 110 degC |
 | Supply-good rising and falling rail | below 2.6 V | 2.6 V rising | 2.47 to 2.48 V rising, 2.17 V falling | supply_good, every corner |
 | Largest hv gate voltage, 3.6 V rail | 3.3 V | 3.3 V | 2.87 V | supply_good and startup, every corner |
@@ -71,7 +71,7 @@ corner. A plain starved ring was drawn and extracted as well, but with one share
 against 3 degC (`doc/failures.rst`). The supply current is 48.5 uA against the 40 uA stretch: the analog macro with
 the gate synchroniser draws 37.5 uA with the ring running, the transistor counter 5.0 uA at 61 MHz and the control
 logic 6.0 uA through the gate. The whole-macro system bench stops with 'timestep too small' a few microseconds
-after the ring starts at every corner, and the regulator-loop bench's heavy-load operating point fails at slow,
+after the ring starts at every corner, and the regulator-loop bench reaches its operating point at slow only through ngspice's fallback,
 so those rows stand open (`doc/failures.rst`). The datasheet is `doc/datasheet.rst`.
 
 ## Running it
