@@ -71,8 +71,8 @@ corner. A plain starved ring was drawn and extracted as well, but with one share
 against 3 degC (`doc/failures.rst`). The supply current is 48.5 uA against the 40 uA stretch: the analog macro with
 the gate synchroniser draws 37.5 uA with the ring running, the transistor counter 5.0 uA at 61 MHz and the control
 logic 6.0 uA through the gate. The whole-macro system bench stops with 'timestep too small' a few microseconds
-after the ring starts at every corner, and the regulator-loop bench reaches its operating point at slow only through ngspice's fallback,
-so those rows stand open (`doc/failures.rst`). The datasheet is `doc/datasheet.rst`.
+after the ring starts at every corner, so its rows stand open, and the regulator-loop bench reaches its operating
+point at slow only through ngspice's fallback (`doc/failures.rst`). The datasheet is `doc/datasheet.rst`.
 
 ## Running it
 
