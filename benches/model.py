@@ -4,7 +4,10 @@
 import os
 import subprocess
 import sys
+import threading
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -12,8 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
 from ott_thermometer import curvature  # noqa: E402
-from ott_thermometer.model_fit import (agreement, fit, model_defaults, model_log, parameter_include,  # noqa: E402
-                                       precise_step)
+from ott_thermometer.model_fit import (agreement, fit, model_defaults, model_frequency, model_log,  # noqa: E402
+                                       parameter_include, precise_step, window_frequency)
 
 # Fitted away from the judged temperatures, so the agreement is not a fit to its own points
 FIT_TEMPERATURES = (-10.0, 40.0, 100.0)
@@ -21,9 +24,141 @@ JUDGED_TEMPERATURES = (-20.0, 25.0, 110.0)
 STEP_TEMPERATURES = (105.0, 115.0)
 RAIL = 3.3
 
+# Reading deck timing. The window opens once vcore and the ring's bias are within about 0.1 % of the ring's
+# frequency, and the stop time leaves a quarter more than the window's cycles at the model's own frequency.
+ENABLE_S = 20e-9
+WINDOW_START_S = 1.0e-6
+WINDOW_CYCLES = 10
+STOP_MARGIN = 1.25
+MAX_STEP_S = 0.25e-9
+THRESHOLD_V = 0.6
+
+# The regulator starts loaded by a stand-in for the core's current, which steps aside as the ring's own current
+# rises, so vcore skips most of the 50 mV dip of an unloaded start. The stand-in tracks a two-pole low-pass of
+# the core's current, which passes the ring's start and holds back its ripple. What is left at DC is PRELOAD_A
+# less the core's mean current, within 10 uA, on about 10 ohm of regulator output.
+PRELOAD_A = 52e-6
+PRELOAD_TAU_S = 15e-9
+
 MODEL_SOURCE = ROOT / "model/ott_sensor_model.sv"
 LOGIC_SOURCES = [ROOT / "benches/model_bench.sv", MODEL_SOURCE, ROOT / "flow/orfs/ott_digital.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
 KIT_VERILOG = ["libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v", "libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
+
+
+def reading_deck(name, temperature, rtrim, itrim, rail, stop):
+    header, netlist, vref = (trim.environment(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF"))
+    lines = [
+        f"OttTileThermometer model reading at {temperature:g} C and {rail:g} V, rtrim {rtrim}, itrim {itrim}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells/ott_core.spice'}",
+        f".temp {temperature:g}",
+        ".option trtol=1",
+        "",
+        "* rail and reference",
+        f"vrail rail_source 0 {rail:g}",
+        "rrail rail_source vdda 10",
+        f"vvref vref_source 0 {vref}",
+        "rvref vref_source vref 10k",
+        "cvref vref 0 1p",
+        "",
+        "* regulator and its bias",
+        "xbias vdda 0 nbias ott_bias",
+        "xldo vdda 0 vref nbias vcore ott_ldo",
+        ".nodeset v(nbias)=0.8 v(vcore)=1.2",
+        "",
+        "* regulator preload, less the core's own current",
+        "vcore_meter vcore vcore_core 0",
+        "hcore_sense core_sense 0 vcore_meter 1e4",
+        "rcore_pole1 core_sense core_pole1 1k",
+        f"ccore_pole1 core_pole1 0 {PRELOAD_TAU_S / 1e3:g}",
+        "ecore_buffer core_buffer 0 core_pole1 0 1",
+        "rcore_pole2 core_buffer core_mean 1k",
+        f"ccore_pole2 core_mean 0 {PRELOAD_TAU_S / 1e3:g}",
+        f"bpreload vcore 0 i={PRELOAD_A:g}-v(core_mean)*1e-4",
+        "",
+        "* static trim pins",
+    ]
+    for pin, level in [(f"rtrim{bit}", value) for bit, value in enumerate(trim.bits(rtrim, 3))] + \
+                      [(f"itrim{bit}", value) for bit, value in enumerate(trim.bits(itrim, 4))]:
+        lines += [f"v{pin} {pin}_source 0 {trim.BIT_HIGH * level:g}", f"r{pin} {pin}_source {pin} 1k"]
+    lines += [
+        "",
+        "* ring enable",
+        f"ven en_source 0 pwl(0 0 {ENABLE_S:.4g} 0 {ENABLE_S + 0.1e-9:.4g} {trim.BIT_HIGH})",
+        "ren en_source en 1k",
+        "",
+        "xcore vcore_core 0 en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core",
+        "",
+        "* ott_gate_sync load: its three flop clock pins and the wire",
+        "cpins osc 0 8.4f",
+        "cwire osc 0 10f",
+        "",
+        ".control",
+        "save v(osc)",
+        f"tran 1n {stop:.4g} 0 {MAX_STEP_S:.4g}",
+        f"wrdata {name}.waves v(osc)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    path = Path(trim.environment("SIGNOFF_DIR")) / f"{name}.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def read_frequency(name, temperature, rtrim, itrim, expected_hz):
+    """Window frequency of one reading and its CPU seconds. A ring far slower than the model's is read again
+    over a window long enough for its cycles."""
+    stop = WINDOW_START_S + STOP_MARGIN * WINDOW_CYCLES / expected_hz
+    seconds = 0.0
+    for attempt in range(2):
+        path = reading_deck(name, temperature, rtrim, itrim, RAIL, stop)
+        _, cpu = trim.run_ngspice(path)
+        seconds += cpu
+        waves = path.with_suffix(".waves")
+        try:
+            columns = np.loadtxt(waves, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise RuntimeError(f"{name}: unreadable waveform {waves} ({error})") from None
+        if columns.shape[1] < 2:
+            raise RuntimeError(f"{name}: {waves} lacks its columns")
+        try:
+            return window_frequency(columns[:, 0], columns[:, 1], WINDOW_START_S, WINDOW_CYCLES, THRESHOLD_V), \
+                seconds
+        except ValueError as error:
+            if attempt:
+                raise RuntimeError(f"{name}: {error}, see {waves}") from None
+            stop = WINDOW_START_S + 12 * (stop - WINDOW_START_S)
+
+
+class Readings:
+    """Up to two readings at once, with the CPU seconds of each."""
+
+    def __init__(self):
+        self.cpu = []
+
+    def run(self, jobs):
+        results, errors = {}, []
+
+        def one(job):
+            try:
+                f, seconds = read_frequency(*job)
+            except Exception as error:
+                errors.append(str(error))
+                return
+            results[job[0]] = f
+            self.cpu.append((job[0], seconds))
+
+        for first in range(0, len(jobs), 2):
+            threads = [threading.Thread(target=one, args=(job,)) for job in jobs[first:first + 2]]
+            for thread in threads:
+                thread.start()
+            for thread in threads:
+                thread.join()
+        if errors:
+            raise RuntimeError("; ".join(errors))
+        return [results[job[0]] for job in jobs]
 
 
 def run_model(folder, parameters, rtrim, itrim):
@@ -51,17 +186,18 @@ def main():
     vref = float(trim.environment("SIGNOFF_VREF"))
     rtrim, itrim = curvature.TYPICAL_RECORD["rtrim"], curvature.TYPICAL_RECORD["itrim"]
 
-    # block readings
-    bench = trim.Bench()
-    temperatures = FIT_TEMPERATURES + JUDGED_TEMPERATURES
-    jobs = [(f"model_{trim.label(temperature, RAIL)}", temperature, rtrim, itrim, RAIL)
-            for temperature in temperatures]
+    structure = model_defaults(MODEL_SOURCE.read_text())
+
+    # block readings, in pairs of about equal length
+    bench = Readings()
+    temperatures = (-20.0, -10.0, 25.0, 40.0, 100.0, 110.0)
+    jobs = [(f"model_{trim.label(temperature, RAIL)}", temperature, rtrim, itrim,
+             model_frequency(structure, temperature, rtrim, itrim, vref)) for temperature in temperatures]
     readings = dict(zip(temperatures, bench.run(jobs)))
-    for temperature, f in readings.items():
+    for temperature, f in sorted(readings.items()):
         print(f"transistors at {temperature:g} C: {f:.6e} Hz")
 
     # fit, then the model's own figures
-    structure = model_defaults(MODEL_SOURCE.read_text())
     parameters = fit([(t, readings[t]) for t in FIT_TEMPERATURES], rtrim, itrim, vref, structure)
     for name, value in sorted(parameters.items()):
         print(f"fitted {name}: {value:.6e}")

@@ -62,6 +62,16 @@ def fit(readings, rtrim, itrim, vcore, structure):
     }
 
 
+def model_frequency(parameters, temperature, rtrim, itrim, vcore):
+    """The model's ring frequency, from its parameters by name."""
+    delta = temperature - REFERENCE_C
+    vgs = parameters["VGS_25_V"] + parameters["VGS_TC_V"] * delta + parameters["VGS_TC2_V"] * delta ** 2
+    r1 = parameters["R1_UNIT_OHM"] * (parameters["R1_FIXED_UNITS"] + 7 - rtrim) * (1 + parameters["R1_TC1"] * delta)
+    mirror = (parameters["MIRROR_FIXED_UNITS"] + itrim) / parameters["MIRROR_DIODE_UNITS"]
+    current = parameters["STARVER_RATIO"] * mirror * vgs / r1
+    return current / (parameters["RING_STAGES"] * parameters["RING_C_F"] * vcore)
+
+
 def parameter_include(parameters):
     """Override list for ott_sensor_model, one named parameter a line."""
     return ",\n".join(f".{name}({value:.9e})" for name, value in sorted(parameters.items())) + "\n"
@@ -112,3 +122,19 @@ def model_log(text):
     if "model bench done" not in text or not frequencies or not counts:
         raise ValueError("the model bench log is missing or incomplete")
     return frequencies, counts
+
+
+def window_frequency(times, volts, start, cycles, threshold):
+    """Frequency over the first whole cycles of a waveform after start, from interpolated rising crossings."""
+    times, volts = np.asarray(times, dtype=float), np.asarray(volts, dtype=float)
+    if times.shape != volts.shape or times.ndim != 1 or len(times) < 2:
+        raise ValueError("the waveform needs matching time and voltage columns")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(volts)):
+        raise ValueError("the waveform holds a value that is not a number")
+    rising = np.nonzero((volts[:-1] < threshold) & (volts[1:] >= threshold))[0]
+    crossings = times[rising] + (threshold - volts[rising]) * (times[rising + 1] - times[rising]) \
+        / (volts[rising + 1] - volts[rising])
+    crossings = crossings[crossings >= start]
+    if len(crossings) < cycles + 1:
+        raise ValueError(f"{len(crossings)} rising crossings after {start:g} s, {cycles + 1} needed")
+    return cycles / (crossings[cycles] - crossings[0])

@@ -1,8 +1,10 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from ott_thermometer.model_fit import agreement, fit, model_defaults, model_log, parameter_include, precise_step
+from ott_thermometer.model_fit import (agreement, fit, model_defaults, model_log, parameter_include, precise_step,
+                                       window_frequency)
 
 SOURCE = (Path(__file__).resolve().parents[1] / "model/ott_sensor_model.sv").read_text()
 STRUCTURE = model_defaults(SOURCE)
@@ -130,3 +132,34 @@ def test_missing_or_garbled_model_log_fails():
         model_log(LOG.replace("model bench done\n", ""))
     with pytest.raises(ValueError):
         model_log(LOG.replace("4530", "45x0"))
+
+
+def square_wave(frequency, stop, step=1e-11, delay=0.0):
+    times = np.arange(0.0, stop, step)
+    phase = np.mod((times - delay) * frequency, 1.0)
+    return times, np.where(phase < 0.5, 1.2, 0.0) * (times >= delay)
+
+
+def test_window_frequency_of_a_known_wave():
+    times, volts = square_wave(61.3e6, 1e-6, delay=3.1e-9)
+    assert window_frequency(times, volts, 0.5e-6, 10, 0.6) == pytest.approx(61.3e6, rel=1e-4)
+
+
+def test_window_frequency_ignores_cycles_before_the_window():
+    times, early = square_wave(40e6, 1e-6)
+    _, late = square_wave(50e6, 1e-6)
+    volts = np.where(times < 0.4e-6, early, late)
+    assert window_frequency(times, volts, 0.45e-6, 10, 0.6) == pytest.approx(50e6, rel=1e-4)
+
+
+def test_window_frequency_with_too_few_cycles_fails():
+    times, volts = square_wave(6e6, 1e-6)
+    with pytest.raises(ValueError, match="rising crossings"):
+        window_frequency(times, volts, 0.5e-6, 10, 0.6)
+
+
+def test_window_frequency_of_a_garbled_wave_fails():
+    times, volts = square_wave(50e6, 1e-6)
+    volts[500] = np.nan
+    with pytest.raises(ValueError, match="not a number"):
+        window_frequency(times, volts, 0.1e-6, 10, 0.6)
