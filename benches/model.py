@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: fit the real-number model on core and regulator readings, then judge it against them."""
 
+import math
 import os
 import subprocess
 import sys
@@ -24,8 +25,8 @@ JUDGED_TEMPERATURES = (-20.0, 25.0, 110.0)
 STEP_TEMPERATURES = (105.0, 115.0)
 RAIL = 3.3
 
-# Reading deck timing. The window opens once vcore and the ring's bias are within about 0.1 % of the ring's
-# frequency, and the stop time leaves a quarter more than the window's cycles at the model's own frequency.
+# Reading deck timing. At 1 us the ring at fast and 110 C reads 0.01 % under its frequency 1.2 us later, and the
+# stop time leaves a quarter more than the window's cycles at the model's own frequency.
 ENABLE_S = 20e-9
 WINDOW_START_S = 1.0e-6
 WINDOW_CYCLES = 10
@@ -34,11 +35,13 @@ MAX_STEP_S = 0.25e-9
 THRESHOLD_V = 0.6
 
 # The regulator starts loaded by a stand-in for the core's current, which steps aside as the ring's own current
-# rises, so vcore skips most of the 50 mV dip of an unloaded start. The stand-in tracks a two-pole low-pass of
-# the core's current, which passes the ring's start and holds back its ripple. What is left at DC is PRELOAD_A
-# less the core's mean current, within 10 uA, on about 10 ohm of regulator output.
+# rises, so vcore skips most of the 50 mV dip of an unloaded start. The stand-in follows the core's current through
+# a fourth-order Butterworth low-pass at 12 MHz, fast enough for the ring's start and 40 dB down at the ring's
+# lowest frequency, so the regulator still carries the ring's ripple. What is left at DC is PRELOAD_A less the
+# core's mean current, a few uA on about 10 ohm of regulator output.
 PRELOAD_A = 52e-6
-PRELOAD_TAU_S = 15e-9
+PRELOAD_CORNER_HZ = 12e6
+BUTTERWORTH_4 = (0.7654, 1.8478, 1.8478, 0.7654)
 
 MODEL_SOURCE = ROOT / "model/ott_sensor_model.sv"
 LOGIC_SOURCES = [ROOT / "benches/model_bench.sv", MODEL_SOURCE, ROOT / "flow/orfs/ott_digital.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
@@ -47,6 +50,9 @@ KIT_VERILOG = ["libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v", "libs.ref/sg1
 
 def reading_deck(name, temperature, rtrim, itrim, rail, stop):
     header, netlist, vref = (trim.environment(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF"))
+    omega = 2 * math.pi * PRELOAD_CORNER_HZ
+    c1, l2, c3, l4 = (g / (1e3 * omega) if index % 2 == 0 else g * 1e3 / omega
+                      for index, g in enumerate(BUTTERWORTH_4))
     lines = [
         f"OttTileThermometer model reading at {temperature:g} C and {rail:g} V, rtrim {rtrim}, itrim {itrim}",
         f".include {header}",
@@ -67,15 +73,16 @@ def reading_deck(name, temperature, rtrim, itrim, rail, stop):
         "xldo vdda 0 vref nbias vcore ott_ldo",
         ".nodeset v(nbias)=0.8 v(vcore)=1.2",
         "",
-        "* regulator preload, less the core's own current",
+        "* regulator preload, less the core's own current through a doubly terminated 1 kohm ladder",
         "vcore_meter vcore vcore_core 0",
         "hcore_sense core_sense 0 vcore_meter 1e4",
-        "rcore_pole1 core_sense core_pole1 1k",
-        f"ccore_pole1 core_pole1 0 {PRELOAD_TAU_S / 1e3:g}",
-        "ecore_buffer core_buffer 0 core_pole1 0 1",
-        "rcore_pole2 core_buffer core_mean 1k",
-        f"ccore_pole2 core_mean 0 {PRELOAD_TAU_S / 1e3:g}",
-        f"bpreload vcore 0 i={PRELOAD_A:g}-v(core_mean)*1e-4",
+        "rcore_source core_sense core_1 1k",
+        f"ccore_1 core_1 0 {c1:.4g}",
+        f"lcore_2 core_1 core_3 {l2:.4g}",
+        f"ccore_3 core_3 0 {c3:.4g}",
+        f"lcore_4 core_3 core_mean {l4:.4g}",
+        "rcore_load core_mean 0 1k",
+        f"bpreload vcore 0 i={PRELOAD_A:g}-2e-4*v(core_mean)",
         "",
         "* static trim pins",
     ]
@@ -129,7 +136,12 @@ def read_frequency(name, temperature, rtrim, itrim, expected_hz):
         except ValueError as error:
             if attempt:
                 raise RuntimeError(f"{name}: {error}, see {waves}") from None
-            stop = WINDOW_START_S + 12 * (stop - WINDOW_START_S)
+            # the ring's first cycle, slower than its settled ones, sets the longer window
+            try:
+                first_hz = window_frequency(columns[:, 0], columns[:, 1], 0.0, 1, THRESHOLD_V)
+            except ValueError:
+                first_hz = expected_hz / 12
+            stop = WINDOW_START_S + STOP_MARGIN * WINDOW_CYCLES / min(first_hz, expected_hz)
 
 
 class Readings:
