@@ -57,7 +57,7 @@ runs are these:
        with ``--schematic`` (2026-12-23)
      - ``doc/failures.rst``, section Drawn core
    * - B
-     - single-bench runs, ``signoff sim signoff/ott.toml BENCH --corner CORNER`` (2026-12-22 and 2026-12-23)
+     - single-bench runs, ``signoff sim signoff/ott.toml BENCH --corner CORNER`` (2026-12-22 to 2026-12-24)
      - ``doc/runs.rst`` by bench, and ``doc/failures.rst`` for the regulator loop at typical
    * - X
      - ``make crossings`` (2026-12-23), outside CI
@@ -463,11 +463,11 @@ the worst measured corner, and a corner that was not measured is named so, with 
      - B, supply_good
    * - model against transistors, -20, 25 and 110 degC (degC)
      - 1
-     - 0.73
-     - 0.56
-     - 0.93
-     - 0.07
-     - model against schematic
+     - 0.60
+     - 0.51
+     - 0.998
+     - 0.002
+     - model against schematic, 1.045 at fast on readings settled for 2.2 us
      - B, model
    * - logic bench failures
      - 0
@@ -714,8 +714,9 @@ M1 inversion
    1.03 at slow and 0.13 to 0.83 at fast (run T). The error and fast-step rows are met as it is.
 
 Reading in ``make convert``
-   The system bench runs at trtol 7 under its XSPICE devices, so its ring runs 0.4 to 0.6 % away from a trim
-   reading at the same codes, which is 1 to 2 degC in the temperature that ``make convert`` prints. The count error
+   The convert deck, like the system bench, runs at trtol 7 under its XSPICE devices, so its ring runs 0.4 to
+   0.6 % away from a trim reading at the same codes, which is 1 to 2 degC in the temperature that
+   ``make convert`` prints. The count error
    compares the count with the same run's frequency and is not affected.
 
 Start-up with mismatch at slow

@@ -361,3 +361,43 @@ System bench stops at typical
    brings the stop in, and the earlier pass at typical was not robust. At the last accepted point before a stop
    every node is finite and the step had grown from 0.05 to 0.8 ns over seven steps while a ring node was moving.
    The plain ring ran the same deck to the end at all three corners.
+
+Model bench and convert deck
+----------------------------
+
+Model readings taken while the regulator recovers
+   The model bench read each ring 1.35 us after the ring started on an unloaded regulator. The core's 45 to 58 uA
+   pulled vcore down by about 50 mV, and vcore recovered with a 0.3 us tail, so the readings were still off when
+   the window opened. Against the same ring 2.5 us after its start, the typical readings were 760 ppm low at
+   110 degC and 810 ppm high at -20 degC, and at fast the reading at 110 degC was 0.28 % low. With readings taken
+   2.2 us after the start the agreement at fast is -0.83, 0.39 and 1.045 degC at -20, 25 and 110 degC, so the
+   0.93 degC that the bench printed there came partly from the recovery. The regulator now starts loaded by a
+   stand-in for the core's current, which steps aside as the ring's own current rises (see the next entry).
+
+Preload that follows the ring's ripple
+   The first stand-in drew 52 uA less the core's current through a 50 ns RC low-pass. It took the dip from 50 mV
+   to 7 mV, but it also cancelled part of the ring's ripple at the regulator, which moved the settled ring
+   frequency at 110 degC by 240 ppm at typical, and two 15 ns poles moved it by 420 ppm at fast. A stand-in that switched from a fast to
+   a slow low-pass after 0.6 us overshot by 480 ppm at 0.9 us. The stand-in now follows a fourth-order Butterworth
+   ladder at 12 MHz, 40 dB down at the ring's lowest frequency. At fast and 110 degC its ring reads 0.011 % under
+   its own settled frequency 1.0 us after the start, and its settled frequency lies within 0.02 % of the same ring
+   without the stand-in.
+
+Model bench CPU
+   Six readings at 1.35 us took 531 to 614 CPU-seconds a corner. The flop of ott_gate_sync on osc was 34 of the
+   123 transistors in each reading, and it sits two buffer stages past the ring, so it is now its 2.8 fF clock pin
+   beside the other two. With the preloaded regulator and the window at 1.0 us the bench takes 256, 232 and
+   275 CPU-seconds at typical, slow and fast, against the plan's 300.
+
+Convert deck stops in the gate
+   The convert deck (rail up at 3.3 V, logic brought to just before ready, one fast conversion) stopped with
+   'timestep too small' at 4.089 us at typical, 0.66 us after the gate opened, in the same way as the system bench
+   stops during its counting gate. The fix is expected from the system bench and will be brought across.
+
+A circuit fault that the model cannot refit
+   The planted circuit fault must move a model figure, and the model refits most slips, since its ring capacitance
+   and temperature terms come from the readings. With the ring's loads entered ten times too wide
+   (``ring_loads_ten_times``) the fitted model still agrees with the transistors within 0.45 degC at typical, but
+   the ring runs at 4.6 to 7.7 MHz, so the precise count at 110 degC falls from about 4000 to about 480 and the
+   precise step grows from 0.038 to 0.333 degC, past its 0.15 degC limit. The model bench reads such a slow ring
+   again over a window long enough for its ten cycles, since a crash would not count as a catch.

@@ -60,7 +60,7 @@ reasons.
 | Largest hv gate voltage, 3.6 V rail | 3.3 V | 3.3 V | 2.87 V | supply_good and startup, every corner |
 | Count error, fast range | under 2 counts | 2 counts | not read: the system bench stops after the ring starts | system |
 | Precise step at 110 degC | 0.05 degC | 0.15 degC | 0.038, 0.056 and 0.025 degC at typical, slow and fast (model) | model, all corners |
-| Model against transistors, -20, 25 and 110 degC | none | 1 degC | 0.73, 0.56 and 0.93 degC at typical, slow and fast | model, all corners |
+| Model against transistors, -20, 25 and 110 degC | none | 1 degC | 0.60, 0.51 and 0.998 degC at typical, slow and fast (1.045 degC at fast on readings settled for 2.2 us) | model, all corners, 232 to 275 CPU-seconds a corner |
 | Logic bench misses, RTL and mapped gates | 0 | 0 | 0 of 57 checks in each view | logic, model defaults |
 | Outputs unknown after reset, RTL and mapped gates | 0 | 0 | 0 | reset |
 | Logic flow: routing violations, setup and hold slack | 0, positive | 0, 0 ns | 0, 4.44 ns and 0.116 ns | flow (ORFS, slow and fast Liberty, 5 % derate) |
@@ -72,17 +72,30 @@ against 3 degC (`doc/failures.rst`). The supply current is 48.5 uA against the 4
 the gate synchroniser draws 37.5 uA with the ring running, the transistor counter 5.0 uA at 61 MHz and the control
 logic 6.0 uA through the gate. The whole-macro system bench stops with 'timestep too small' a few microseconds
 after the ring starts at every corner, so its rows stand open, and the regulator-loop bench reaches its operating
-point at slow only through ngspice's fallback (`doc/failures.rst`). The datasheet is `doc/datasheet.rst`.
+point at slow only through ngspice's fallback (`doc/failures.rst`).
+
+The model bench reads the core on a regulator that starts with a stand-in for the ring's load, which steps aside as
+the ring starts, so each reading can open its window 1 us after the ring's start. At fast and 110 degC the model
+is 0.998 degC from the transistors against the 1 degC limit. Readings settled for 2.2 us put it at 1.045 degC, so
+that row holds no real margin at fast (model_margin in `signoff/pending`). The datasheet is `doc/datasheet.rst`.
 
 ## Running it
 
-One fast conversion at the typical corner, printing the count and the temperature that it reads:
+One fast conversion at the typical corner, printing the count, the frequency and the temperature that it reads:
 
     make convert
 
-The system bench runs at trtol 7 and the trim bench at trtol 1, so the reading carries the system bench's step
-error (step_convergence in `signoff/pending`). The system bench now stops before its conversion (function in
-`signoff/pending`), so `make convert` ends with an error until that stop is found.
+It simulates the macro from a rail that is already up (`benches/convert.sp`, through `benches/convert.toml`) and
+prints a line for each microsecond simulated and for each step of the sequence, with the minutes taken. The
+control logic is brought to eight clk cycles before ready by a burst of fast clock edges in the deck's own Icarus
+wrapper (`benches/convert_logic.sv`), so the ring starts at about 0.7 us and the gate opens about 1.3 us later.
+The whole power-up from 0 V is the system bench's job. The trim codes are those of `benches/typical_trim.sp`, as
+in the system bench.
+
+Like the system bench, the convert deck runs at trtol 7 while the trim bench runs at trtol 1, so the reading
+carries the step error listed as step_convergence in `signoff/pending`. The deck now stops with 'timestep too
+small' shortly after the gate opens, as the system bench does (function in `signoff/pending`), so `make convert`
+ends with an error until that stop is found.
 
 The tests (the trim package's tests, then the whole sign-off run):
 
