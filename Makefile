@@ -41,10 +41,10 @@ pytest:
 signoff: all
 	status=0; for config in signoff/ott.toml signoff/core.toml; do signoff run $$config || status=1; done; exit $$status
 
-# One fast conversion at typical, read as a temperature
-convert: all
-	signoff sim signoff/ott.toml system --corner typical
-	$(PYTHON) -m ott_thermometer.read build/signoff/ott.sim.system/spec/system/typical/run.log
+# One fast conversion at typical from just before ready, with its progress, read as a temperature.
+# The whole power-up is the system bench's (signoff/ott.toml).
+convert: all build/logic/ott_convert.vvp
+	$(PYTHON) benches/convert.py
 
 # Shared curvature k, fitted over the three corners at temperatures that the error row does not judge,
 # and the typical record's trim codes for the system bench

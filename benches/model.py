@@ -25,8 +25,9 @@ JUDGED_TEMPERATURES = (-20.0, 25.0, 110.0)
 STEP_TEMPERATURES = (105.0, 115.0)
 RAIL = 3.3
 
-# Reading deck timing. At 1 us the ring at fast and 110 C reads 0.01 % under its frequency 1.2 us later, and the
-# stop time leaves a quarter more than the window's cycles at the model's own frequency.
+# Reading deck timing. At 1 us the ring at 110 C reads 0.09 % (typical) and 0.01 % (fast) under its frequency
+# 1.2 us later, and at -20 C 0.013 % under (typical). The stop time leaves a quarter more than the window's cycles
+# at the model's own frequency, which covers the corners' spread.
 ENABLE_S = 20e-9
 WINDOW_START_S = 1.0e-6
 WINDOW_CYCLES = 10

@@ -379,9 +379,10 @@ Preload that follows the ring's ripple
    to 7 mV, but it also cancelled part of the ring's ripple at the regulator, which moved the settled ring
    frequency at 110 degC by 240 ppm at typical, and two 15 ns poles moved it by 420 ppm at fast. A stand-in that switched from a fast to
    a slow low-pass after 0.6 us overshot by 480 ppm at 0.9 us. The stand-in now follows a fourth-order Butterworth
-   ladder at 12 MHz, 40 dB down at the ring's lowest frequency. At fast and 110 degC its ring reads 0.011 % under
-   its own settled frequency 1.0 us after the start, and its settled frequency lies within 0.02 % of the same ring
-   without the stand-in.
+   ladder at 12 MHz, 40 dB down at the ring's lowest frequency. 1.0 us after the start its ring reads 0.09 %
+   under its own settled frequency at typical and 110 degC (0.2 degC at that slope), 0.013 % under at typical and
+   -20 degC and 0.011 % under at fast and 110 degC. At fast and 110 degC its settled frequency lies within 0.02 %
+   of the same ring without the stand-in.
 
 Model bench CPU
    Six readings at 1.35 us took 531 to 614 CPU-seconds a corner. The flop of ott_gate_sync on osc was 34 of the
@@ -390,14 +391,15 @@ Model bench CPU
    275 CPU-seconds at typical, slow and fast, against the plan's 300.
 
 Convert deck stops in the gate
-   The convert deck (rail up at 3.3 V, logic brought to just before ready, one fast conversion) stopped with
-   'timestep too small' at 4.089 us at typical, 0.66 us after the gate opened, in the same way as the system bench
-   stops during its counting gate. The fix is expected from the system bench and will be brought across.
+   The convert deck (rail up at 3.3 V, logic brought to just before ready, one fast conversion) stops with
+   'timestep too small' during the gate at typical, as the system bench does: at 4.089 us, 0.66 us after the gate
+   opened, with the ring started 2.7 us before the gate, and at 3.311 us, 1.08 us after the gate opened, with the
+   ring started 1.5 us before it. The fix is expected from the system bench and will be brought across.
 
 A circuit fault that the model cannot refit
    The planted circuit fault must move a model figure, and the model refits most slips, since its ring capacitance
    and temperature terms come from the readings. With the ring's loads entered ten times too wide
    (``ring_loads_ten_times``) the fitted model still agrees with the transistors within 0.45 degC at typical, but
-   the ring runs at 4.6 to 7.7 MHz, so the precise count at 110 degC falls from about 4000 to about 480 and the
+   the ring runs at 4.6 to 7.7 MHz, so the precise count near 110 degC falls from about 4400 to about 480 and the
    precise step grows from 0.038 to 0.333 degC, past its 0.15 degC limit. The model bench reads such a slow ring
    again over a window long enough for its ten cycles, since a crash would not count as a catch.
