@@ -1,5 +1,5 @@
 OttTileThermometer convert bench: rail up, logic brought to just before ready, one fast conversion
-.include ../cells/ott_sensor.spice
+.include ../cells/ott_core.spice
 
 * rail and reference already up
 vrail rail 0 {vdd}
@@ -18,44 +18,54 @@ rrange rangesrc range 100
 * trim codes of the record that the reading uses
 .include typical_trim.sp
 
-xsensor vdda 0 vref rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 ring_en gate clear
-+ vcore sgood gclk ott_sensor
+* ott_sensor as in cells/ott_sensor.spice, with ott_gate_sync moved into Icarus
+* The synchroniser's 86 transistors clocked by osc were over a third of the deck's and held it to about 110
+* CPU-seconds a simulated microsecond. The system bench keeps them as transistors.
+xbias vdda 0 nbias ott_bias
+xldo vdda 0 vref nbias vcore ott_ldo
+xsupply_good vdda 0 vref nbias good ott_supply_good
+xshift vdda vcore 0 vref nbias good sgood ott_level_shifter
+xcore vcore 0 ring_en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
+xwire_osc osc 0 cparasitic c=10f
+xwire_ring_en ring_en 0 cparasitic c=10f
+xwire_sgood sgood 0 cparasitic c=15f
 
-* ott_counter and ott_control under Icarus, loads and drives as in the system bench
+* synchroniser, control and counter under Icarus
+* Inputs are loaded as the mapped cells load them (one flop clock or gate input, about 3 fF, and osc's three).
+* Outputs leave through cell-like edges and a 2 kohm drive into the wire.
 cload_clk clk 0 3f
 cload_rst rst_n 0 3f
 cload_sgood sgood 0 3f
 cload_start start 0 3f
 cload_range range 0 3f
-cload_gclk gclk 0 3f
+cload_osc osc 0 8.4f
 .model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p
 .model from_logic dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
 .model ott_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ott_convert.vvp"]
-ain [clk rst_n sgood start range gclk] [clk_d rst_n_d sgood_d start_d range_d gclk_d] to_logic
-alogic [clk_d rst_n_d sgood_d start_d range_d gclk_d]
-+ [gate_d clear_d ring_en_d ready_d done_d
+ain [clk rst_n sgood start range osc] [clk_d rst_n_d sgood_d start_d range_d osc_d] to_logic
+alogic [clk_d rst_n_d sgood_d start_d range_d osc_d]
++ [gate_d ring_en_d ready_d done_d
 +  count14_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d
 +  count6_d count5_d count4_d count3_d count2_d count1_d count0_d] ott_logic
-aout [gate_d clear_d ring_en_d ready_d done_d] [gate_drive clear_drive ring_en_drive ready done] from_logic
+aout [gate_d ring_en_d ready_d done_d] [gate ring_en_drive ready done] from_logic
 
 * firmware: a fast conversion starts 300 ns after ready is seen
 .model firmware_delay d_buffer rise_delay=300n fall_delay=1n
 afirmware ready_d start_firmware_d firmware_delay
 afirmware_out [start_firmware_d] [start_drive] from_logic
 rstart start_drive start 100
-rgate gate_drive gate 2k
-rclear clear_drive clear 2k
 rring_en ring_en_drive ring_en 2k
 acount [count14_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d
 +  count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
 + [count14 count13 count12 count11 count10 count9 count8 count7
 +  count6 count5 count4 count3 count2 count1 count0] from_logic
 
+cgate gate 0 5f
 cdone done 0 5f
 cready ready 0 5f
 
 .control
-save v(vcore) v(sgood) v(ring_en) v(gate) v(start) v(ready) v(done) v(xsensor.osc)
+save v(vcore) v(sgood) v(ring_en) v(gate) v(start) v(ready) v(done) v(osc)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14)
 * Step cap and xtrtol as in the system bench, so the two read alike.
@@ -68,8 +78,8 @@ meas tran tgate0 when v(gate)=0.6 rise=1
 meas tran tgate1 when v(gate)=0.6 fall=1
 meas tran tdone when v(done)=0.6 rise=1
 let osc_from = tgate0 + 0.5u
-meas tran tosc0 when v(xsensor.osc)=0.6 rise=1 td=$&osc_from
-meas tran tosc1 when v(xsensor.osc)=0.6 rise=201 td=$&osc_from
+meas tran tosc0 when v(osc)=0.6 rise=1 td=$&osc_from
+meas tran tosc1 when v(osc)=0.6 rise=201 td=$&osc_from
 
 * count after done
 * count and weight start from tread, so a missing done leaves no count at all rather than a zero.

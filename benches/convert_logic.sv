@@ -1,4 +1,4 @@
-// Mapped ott_control and ott_counter for the convert deck, brought to just before ready.
+// Mapped ott_gate_sync, ott_control and ott_counter for the convert deck, brought to just before ready.
 // Power-up is the system bench's job. Here the control logic gets a burst of fast clock edges after reset, so
 // its hold-off counter stands a few cycles short of ready with the ring already started, and the tile clock takes
 // over from there. The progress lines carry no '=', since signoff reads such a line as a figure.
@@ -10,9 +10,8 @@ module ott_convert_logic (
     input         sgood,
     input         start,
     input         range,
-    input         gclk,
+    input         osc,
     output        gate,
-    output        clear,
     output        ring_en,
     output        ready,
     output        done,
@@ -20,6 +19,7 @@ module ott_convert_logic (
 );
 
     logic [14:0] counted;
+    logic        clear, gclk;
 
     function automatic real now_us();
         return $realtime / 1000.0;
@@ -27,7 +27,7 @@ module ott_convert_logic (
 
     // The hold-off counter reaches 254 (ring_en) on the 256th edge after the release and 318 (ready) on the
     // 320th, so 312 burst edges start the ring and leave it 8 tile clock cycles short of ready. The gate then
-    // opens about 1.3 us after the ring's start, when the regulator is within a few mV of its level.
+    // opens about 1.5 us after the ring's start, when the regulator is within a few mV of its level.
     localparam int  BURST_EDGES   = 312;
     localparam real BURST_HALF_NS = 1.0;
     localparam real TICK_NS       = 1000.0;
@@ -35,6 +35,13 @@ module ott_convert_logic (
     logic bursting = 1'b1;
     logic burst_clk = 1'b0;
     wire  logic_clk = bursting ? burst_clk : clk;
+
+    ott_gate_sync gate_sync (
+        .osc  (osc),
+        .gate (gate),
+        .clear(clear),
+        .gclk (gclk)
+    );
 
     ott_logic logic_core (
         .clk    (logic_clk),

@@ -391,10 +391,15 @@ Model bench CPU
    275 CPU-seconds at typical, slow and fast, against the plan's 300.
 
 Convert deck stops in the gate
-   The convert deck (rail up at 3.3 V, logic brought to just before ready, one fast conversion) stops with
-   'timestep too small' during the gate at typical, as the system bench does: at 4.089 us, 0.66 us after the gate
-   opened, with the ring started 2.7 us before the gate, and at 3.311 us, 1.08 us after the gate opened, with the
-   ring started 1.5 us before it. The fix is expected from the system bench and will be brought across.
+   The convert deck (rail up at 3.3 V, logic brought to just before ready, one fast conversion) first ran
+   ott_sensor whole, and it stopped with 'timestep too small' during the gate at typical, as the system bench
+   does: at 4.089 us, 0.66 us after the gate opened, and with the ring started later at 3.311 us, 1.08 us after
+   the gate opened. With reltol at 1e-3 it stopped at 1.555 us, before the gate. It also cost about 110
+   CPU-seconds a simulated microsecond, so it could not have ended within 10 minutes. The deck now builds
+   ott_sensor from its blocks and runs ott_gate_sync as its mapped gates in Icarus with the control logic and the
+   counter. It runs to done at typical in 8.8 CPU-minutes, at about 62 CPU-seconds a microsecond, and counts 394
+   against 394.5 expected. The synchroniser's two flops and clock gate, clocked by osc at 61 MHz on vcore, are
+   therefore the first suspects for the system bench's stop.
 
 A circuit fault that the model cannot refit
    The planted circuit fault must move a model figure, and the model refits most slips, since its ring capacitance

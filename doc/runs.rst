@@ -442,6 +442,43 @@ temperature, and the transistors bend further than that outside the fit points, 
 72 to 129 s of CPU, mostly the 1.35 us that the regulator needs to recover from the ring's start, so the bench
 takes about 10 CPU-minutes a corner against the plan's 5.
 
+Model bench with the preloaded regulator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From 2026-12-24 the model bench builds its own reading deck. The regulator starts with a stand-in load of 52 uA
+less the core's current through a 12 MHz Butterworth ladder, the flop of ott_gate_sync on osc is its clock pin's
+2.8 fF, and the window opens 1.0 us after the ring's start (``doc/failures.rst``, section Model bench and convert
+deck). ``signoff sim signoff/ott.toml model --corner CORNER -j 1``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - model.agreement_c at -20, 25, 110 degC
+     - -0.56, 0.32, 0.60
+     - -0.44, 0.17, 0.51
+     - -0.65, 0.45, 0.998
+   * - model.precise_step_c (max 0.15)
+     - 0.038
+     - 0.056
+     - 0.025
+   * - CPU, six readings
+     - 256 s
+     - 232 s
+     - 275 s
+
+At fast the same readings taken 2.2 us after the ring's start on an unloaded regulator give -0.83, 0.39 and
+1.045 degC, and taken at 1.35 us, as before, -0.91, 0.39 and 0.93 degC. The earlier 0.93 degC therefore came in
+part from readings taken while vcore recovered, and the row has no real margin at fast.
+
+With the planted fault ``ring_loads_ten_times`` applied to a copy (``make all``, then the same command at typical)
+the ring runs at 4.6 to 7.7 MHz, the model still agrees within 0.45 degC, and the precise step is 0.333 degC, so
+precise_step fails as it should. That run took 231 CPU-seconds. ``signoff run signoff/ott.toml --only faults``
+was stopped, since its clean pass ran the whole specification first, from the system bench on.
+
 Fourth revision
 ---------------
 

@@ -88,14 +88,21 @@ One fast conversion at the typical corner, printing the count, the frequency and
 It simulates the macro from a rail that is already up (`benches/convert.sp`, through `benches/convert.toml`) and
 prints a line for each microsecond simulated and for each step of the sequence, with the minutes taken. The
 control logic is brought to eight clk cycles before ready by a burst of fast clock edges in the deck's own Icarus
-wrapper (`benches/convert_logic.sv`), so the ring starts at about 0.7 us and the gate opens about 1.3 us later.
-The whole power-up from 0 V is the system bench's job. The trim codes are those of `benches/typical_trim.sp`, as
-in the system bench.
+wrapper (`benches/convert_logic.sv`), so the ring starts at 0.72 us and the gate opens at 2.23 us. The deck
+builds ott_sensor from its blocks with ott_gate_sync as mapped gates in Icarus, which keeps it to about 9 minutes
+on one core. The whole power-up from 0 V, with the synchroniser as transistors, is the system bench's job. The trim
+codes are those of `benches/typical_trim.sp`, as in the system bench. A run at typical ends like this:
+
+    8.2 min  gate closed at 8.63 us
+    8.5 min  done at 8.93 us, count 394
+    8.6 min  9.0 us simulated
+    simulated in 8.9 minutes
+    count = 394
+    frequency_mhz = 61.562
+    temperature_c = 24.48
 
 Like the system bench, the convert deck runs at trtol 7 while the trim bench runs at trtol 1, so the reading
-carries the step error listed as step_convergence in `signoff/pending`. The deck now stops with 'timestep too
-small' shortly after the gate opens, as the system bench does (function in `signoff/pending`), so `make convert`
-ends with an error until that stop is found.
+carries the step error listed as step_convergence in `signoff/pending`.
 
 The tests (the trim package's tests, then the whole sign-off run):
 
