@@ -387,8 +387,9 @@ Preload that follows the ring's ripple
 Model bench CPU
    Six readings at 1.35 us took 531 to 614 CPU-seconds a corner. The flop of ott_gate_sync on osc was 34 of the
    123 transistors in each reading, and it sits two buffer stages past the ring, so it is now its 2.8 fF clock pin
-   beside the other two. With the preloaded regulator and the window at 1.0 us the bench takes 256, 232 and
-   275 CPU-seconds at typical, slow and fast, against the plan's 300.
+   beside the other two. With the preloaded regulator and the window at 1.0 us the bench takes 256 to 281, 232
+   and 275 CPU-seconds at typical, slow and fast, against the plan's 300. The typical figure moves with the
+   machine's load, so the margin is small.
 
 Convert deck stops in the gate
    The convert deck (rail up at 3.3 V, logic brought to just before ready, one fast conversion) first ran

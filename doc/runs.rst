@@ -457,6 +457,18 @@ deck). ``signoff sim signoff/ott.toml model --corner CORNER -j 1``:
      - typical
      - slow
      - fast
+   * - VGS_TC_V (mV/K)
+     - -0.881
+     - -0.656
+     - -1.221
+   * - VGS_TC2_V (uV/K2)
+     - -2.81
+     - -1.96
+     - -4.36
+   * - RING_C_F (fF)
+     - 53.20
+     - 57.55
+     - 49.88
    * - model.agreement_c at -20, 25, 110 degC
      - -0.56, 0.32, 0.60
      - -0.44, 0.17, 0.51
@@ -466,11 +478,12 @@ deck). ``signoff sim signoff/ott.toml model --corner CORNER -j 1``:
      - 0.056
      - 0.025
    * - CPU, six readings
-     - 256 s
+     - 256 and 281 s
      - 232 s
      - 275 s
 
-At fast the same readings taken 2.2 us after the ring's start on an unloaded regulator give -0.83, 0.39 and
+The typical run was repeated on the committed bench with the same figures, and its CPU moved with the machine's
+load. At fast the same readings taken 2.2 us after the ring's start on an unloaded regulator give -0.83, 0.39 and
 1.045 degC, and taken at 1.35 us, as before, -0.91, 0.39 and 0.93 degC. The earlier 0.93 degC therefore came in
 part from readings taken while vcore recovered, and the row has no real margin at fast.
 
@@ -478,6 +491,11 @@ With the planted fault ``ring_loads_ten_times`` applied to a copy (``make all``,
 the ring runs at 4.6 to 7.7 MHz, the model still agrees within 0.45 degC, and the precise step is 0.333 degC, so
 precise_step fails as it should. That run took 231 CPU-seconds. ``signoff run signoff/ott.toml --only faults``
 was stopped, since its clean pass ran the whole specification first, from the system bench on.
+
+``make convert`` on 2026-12-24 (``signoff sim benches/convert.toml convert --corner typical -j 1``, ott_gate_sync
+as mapped gates in Icarus) ran to done in 8.8 CPU-minutes: ready at 1.63 us, gate from 2.23 to 8.63 us, done
+7.0 us after start, count 394 against 394.5 expected from the ring's 61.65 MHz over the gate, read as 24.48 degC
+with the typical record.
 
 Fourth revision
 ---------------
