@@ -58,7 +58,7 @@ reasons.
 | Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.201 to 1.230 V | startup, every corner at -20 and 110 degC |
 | Supply-good rising and falling rail | below 2.6 V | 2.6 V rising | 2.47 to 2.48 V rising, 2.17 V falling | supply_good, every corner |
 | Largest hv gate voltage, 3.6 V rail | 3.3 V | 3.3 V | 2.87 V | supply_good and startup, every corner |
-| Count error, fast range | under 2 counts | 2 counts | not read: the system bench stops after the ring starts | system |
+| Count error, fast range | under 2 counts | 2 counts | not read: the system bench stops after the ring starts (0.55 counts at typical in the convert deck, synchroniser in Icarus) | system |
 | Precise step at 110 degC | 0.05 degC | 0.15 degC | 0.038, 0.056 and 0.025 degC at typical, slow and fast (model) | model, all corners |
 | Model against transistors, -20, 25 and 110 degC | none | 1 degC | 0.60, 0.51 and 0.998 degC at typical, slow and fast (1.045 degC at fast on readings settled for 2.2 us) | model, all corners, 232 to 275 CPU-seconds a corner |
 | Logic bench misses, RTL and mapped gates | 0 | 0 | 0 of 57 checks in each view | logic, model defaults |
