@@ -467,7 +467,7 @@ the worst measured corner, and a corner that was not measured is named so, with 
      - 0.51
      - 0.998
      - 0.002
-     - model against schematic, 1.045 at fast on readings settled for 2.2 us
+     - model against schematic, 1.03 at fast on readings settled for 3 us
      - B, model
    * - logic bench failures
      - 0

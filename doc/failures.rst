@@ -369,8 +369,8 @@ Model readings taken while the regulator recovers
    The model bench read each ring 1.35 us after the ring started on an unloaded regulator. The core's 45 to 58 uA
    pulled vcore down by about 50 mV, and vcore recovered with a 0.3 us tail, so the readings were still off when
    the window opened. Against the same ring 2.5 us after its start, the typical readings were 760 ppm low at
-   110 degC and 810 ppm high at -20 degC, and at fast the reading at 110 degC was 0.28 % low. With readings taken
-   2.2 us after the start the agreement at fast is -0.83, 0.39 and 1.045 degC at -20, 25 and 110 degC, so the
+   110 degC and 810 ppm high at -20 degC, and at fast the reading at 110 degC was 0.27 % low. With readings taken
+   3 us after the start the agreement at fast is -0.82, 0.40 and 1.03 degC at -20, 25 and 110 degC, so the
    0.93 degC that the bench printed there came partly from the recovery. The regulator now starts loaded by a
    stand-in for the core's current, which steps aside as the ring's own current rises (see the next entry).
 
@@ -381,8 +381,8 @@ Preload that follows the ring's ripple
    a slow low-pass after 0.6 us overshot by 480 ppm at 0.9 us. The stand-in now follows a fourth-order Butterworth
    ladder at 12 MHz, 40 dB down at the ring's lowest frequency. 1.0 us after the start its ring reads 0.09 %
    under its own settled frequency at typical and 110 degC (0.2 degC at that slope), 0.013 % under at typical and
-   -20 degC and 0.011 % under at fast and 110 degC. At fast and 110 degC its settled frequency lies within 0.02 %
-   of the same ring without the stand-in.
+   -20 degC and 0.011 % under at fast and 110 degC. At fast and 110 degC its settled frequency lies 0.03 % above
+   the same ring's without the stand-in, of which about 0.02 % is the scatter between step sequences.
 
 Model bench CPU
    Six readings at 1.35 us took 531 to 614 CPU-seconds a corner. The flop of ott_gate_sync on osc was 34 of the

@@ -483,8 +483,9 @@ deck). ``signoff sim signoff/ott.toml model --corner CORNER -j 1``:
      - 275 s
 
 The typical run was repeated on the committed bench with the same figures, and its CPU moved with the machine's
-load. At fast the same readings taken 2.2 us after the ring's start on an unloaded regulator give -0.83, 0.39 and
-1.045 degC, and taken at 1.35 us, as before, -0.91, 0.39 and 0.93 degC. The earlier 0.93 degC therefore came in
+load. At fast the same readings taken 3 us after the ring's start on an unloaded regulator give -0.82, 0.40 and
+1.03 degC, and taken at 1.35 us, as before, -0.91, 0.39 and 0.93 degC. Two runs of one reading that differ only in
+their stop time, and so in their step sequence, read up to 0.02 % apart. The earlier 0.93 degC therefore came in
 part from readings taken while vcore recovered, and the row has no real margin at fast.
 
 With the planted fault ``ring_loads_ten_times`` applied to a copy (``make all``, then the same command at typical)

@@ -60,7 +60,7 @@ reasons.
 | Largest hv gate voltage, 3.6 V rail | 3.3 V | 3.3 V | 2.87 V | supply_good and startup, every corner |
 | Count error, fast range | under 2 counts | 2 counts | not read: the system bench stops after the ring starts (0.55 counts at typical in the convert deck, synchroniser in Icarus) | system |
 | Precise step at 110 degC | 0.05 degC | 0.15 degC | 0.038, 0.056 and 0.025 degC at typical, slow and fast (model) | model, all corners |
-| Model against transistors, -20, 25 and 110 degC | none | 1 degC | 0.60, 0.51 and 0.998 degC at typical, slow and fast (1.045 degC at fast on readings settled for 2.2 us) | model, all corners, 232 to 275 CPU-seconds a corner |
+| Model against transistors, -20, 25 and 110 degC | none | 1 degC | 0.60, 0.51 and 0.998 degC at typical, slow and fast (1.03 degC at fast on readings settled for 3 us) | model, all corners, 232 to 275 CPU-seconds a corner |
 | Logic bench misses, RTL and mapped gates | 0 | 0 | 0 of 57 checks in each view | logic, model defaults |
 | Outputs unknown after reset, RTL and mapped gates | 0 | 0 | 0 | reset |
 | Logic flow: routing violations, setup and hold slack | 0, positive | 0, 0 ns | 0, 4.44 ns and 0.116 ns | flow (ORFS, slow and fast Liberty, 5 % derate) |
@@ -76,7 +76,7 @@ point at slow only through ngspice's fallback (`doc/failures.rst`).
 
 The model bench reads the core on a regulator that starts with a stand-in for the ring's load, which steps aside as
 the ring starts, so each reading can open its window 1 us after the ring's start. At fast and 110 degC the model
-is 0.998 degC from the transistors against the 1 degC limit. Readings settled for 2.2 us put it at 1.045 degC, so
+is 0.998 degC from the transistors against the 1 degC limit. Readings settled for 3 us put it at 1.03 degC, so
 that row holds no real margin at fast (model_margin in `signoff/pending`). The datasheet is `doc/datasheet.rst`.
 
 ## Running it
