@@ -46,6 +46,7 @@ let vcore_off_v = -1
 let rail_ua = 1
 let sense_ua = 1
 let ldo_ua = -1
+let sgood_dip = -1
 * good swings from ground to its clamp, not to the rail, so its high is taken above 0.6 V
 let good_level = v(good) - 0.6
 let sgood_level = v(sgood) - 0.5*v(vcore)
@@ -56,6 +57,8 @@ meas tran vcore_on_v find v(vcore) when sgood_level=0 rise=1 td=200u
 meas tran rail_ua avg i(vrail) from=240u to=250u
 meas tran sense_ua avg i(vmeter) from=240u to=250u
 meas tran ldo_ua avg i(vmeter_ldo) from=240u to=250u
+* sgood over the deepest part of the vcore dip, where vcore is under 0.85 V with good high
+meas tran sgood_dip max v(sgood) from=175u to=225u
 if rise_v gt 0
   echo "rise_v = $&rise_v"
 end
@@ -79,6 +82,9 @@ end
 if rail_ua lt 0 & ldo_ua gt 0
   let idd_rail_ua = -1e6*(rail_ua + ldo_ua)
   echo "idd_rail_ua = $&idd_rail_ua"
+end
+if sgood_dip ge 0
+  echo "sgood_dip_v = $&sgood_dip"
 end
 if sense_ua gt 0
   let idd_good_ua = 1e6*sense_ua

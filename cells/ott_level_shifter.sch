@@ -95,16 +95,16 @@ C {lab_pin.sym} 580 520 0 0 {name=l58 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 620 550 0 1 {name=l59 sig_type=std_logic lab=block}
 C {lab_pin.sym} 620 520 0 1 {name=l60 sig_type=std_logic lab=vcore}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=MA3 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nand stack, L 0.6 um as MSH (SG13G2 process specification, section 2.4)} 860 580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 490 0 1 {name=l61 sig_type=std_logic lab=block}
+T {nand, lower input. With good high the stack rests at ground, so a low ready leaves block to MA2 alone whatever vcore is. L 0.6 um as MSH (SG13G2 process specification, section 2.4)} 860 580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 490 0 1 {name=l61 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 880 520 0 0 {name=l62 sig_type=std_logic lab=good}
-C {lab_pin.sym} 920 550 0 1 {name=l63 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 920 550 0 1 {name=l63 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 920 520 0 1 {name=l64 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=MA4 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {nand stack, as MA3} 1160 580 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 490 0 1 {name=l65 sig_type=std_logic lab=stack}
+T {nand, upper input, as MA3} 1160 580 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 490 0 1 {name=l65 sig_type=std_logic lab=block}
 C {lab_pin.sym} 1180 520 0 0 {name=l66 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 1220 550 0 1 {name=l67 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 550 0 1 {name=l67 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 1220 520 0 1 {name=l68 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 520 0 0 {name=MO1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {output inverter on vcore} 1460 580 0 0 0.15 0.15 {}
@@ -131,7 +131,7 @@ T {wire load} 860 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 750 0 1 {name=l81 sig_type=std_logic lab=offset1}
 C {lab_pin.sym} 900 810 0 1 {name=l82 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=MK l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {parks the nand stack at ground while good and ready are both low, about 20 nA as MB. Below a vcore of about 0.55 V it outpulls MA2, so block falls and sgood follows vcore} 1160 840 0 0 0.15 0.15 {}
+T {parks the nand stack at ground while good and ready are both low, about 20 nA as MB. It can only draw from block while good is low, when MA1 holds block} 1160 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 750 0 1 {name=l115 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 1180 780 0 0 {name=l116 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 810 0 1 {name=l117 sig_type=std_logic lab=vssa}
