@@ -54,6 +54,9 @@ xcounter gclk clear count0 count1 count2 count3 count4 count5 count6 count7
 .param iload=0
 iload_ref 0 load_bias {iload}
 xload_ref load_bias load_bias 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+* Holds the diode at ground in the light case, where it carries no current and its node
+* would rest on leakage alone. It takes 0.1 uA of the 60 uA in the heavy case.
+rload_ref load_bias 0 10meg
 xload vcore load_bias 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 * The 60 uA reference into the unbiased diode throws the first Newton step to NaN, and at slow the
 * gmin and source steps then fail, so the operating point is hinted.

@@ -671,10 +671,9 @@ Held start
    not queued.
 
 Low vcore with a good rail
-   The level shifter holds sgood low below a vcore of 0.92 to 0.97 V. If the regulator fails and vcore falls under
-   about 0.55 V while the rail stays good, sgood can follow vcore up (2 of 10 mismatch samples at typical released
-   at 0.50 V on the supply_good bench's vcore dip). This is an open item (sgood_low_vcore), and the regulator holds
-   vcore far above it in normal use.
+   The level shifter holds sgood low below a vcore of 0.92 to 0.97 V, also while the rail stays good and vcore
+   falls further. On the supply_good bench's dip of vcore to 0.5 V, sgood stays under 4.2 mV at every corner and
+   mismatch sample.
 
 hv gate voltage
    At a 3.6 V rail the largest gate voltage of any sg13_hv device of the macro is 2.875 V (supply_good bench at

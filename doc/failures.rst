@@ -361,3 +361,63 @@ System bench stops at typical
    brings the stop in, and the earlier pass at typical was not robust. At the last accepted point before a stop
    every node is finite and the step had grown from 0.05 to 0.8 ns over seven steps while a ring node was moving.
    The plain ring ran the same deck to the end at all three corners.
+
+Rail side, second pass
+----------------------
+
+Level shifter park gated by ready
+   The second attempt at the low-vcore release replaced MK with a PMOS from vcore to the nand stack, gated by ready
+   (0.5/0.5 um), so the stack was held by an on device whenever ready was low and nothing pulled block down
+   against MA2. Every supply_good run at the three corners reached its end, released at 1.03 to 1.13 V and kept
+   sgood under 4.2 mV through the vcore dip. But the start-up bench at slow stopped with 'timestep too small' in 4
+   of 13 runs (-20 degC and samples 2, 3 and 7, at 11.57 to 12.67 us), each just after good, as ready began to rise
+   with sense falling at about 5 V/us. At the last accepted point every node, the PSP internal nodes included, was
+   finite and inside the rails, and the step then failed from 25 ns down to 3e-20 s. The PMOS park was dropped.
+
+Level shifter with good on the lower nand input
+   The fix keeps MK and swaps the order of the nand's NMOS stack, so MA3 (gate good) now sits at the bottom with MK
+   beside it and MA4 (gate ready) on top. With good high the stack rests at ground through MA3, and a low ready
+   leaves block to MA2 against nothing but MA4's leakage, whatever vcore is. MK can only draw from block while good
+   is low, when MA1 holds block at vcore. The stack is still parked while good and ready are both low. Each
+   supply_good run now also prints the highest sgood over the deepest part of the dip (sgood_dip_v, 175 to 225 us,
+   where vcore is under 0.85 V with good high). Before the swap, samples 1 and 8 at typical released at 0.502 V.
+   The figures below are from ``signoff sim signoff/ott.toml supply_good --corner CORNER`` (nominal, ten samples
+   and 3.6 V) and ``signoff sim signoff/ott.toml startup --corner CORNER`` (-20 and 110 degC, ten samples and
+   3.6 V), schematic, 2026-12-24.
+
+   ======== ================ ================ ============= ================ ================ ==============
+   Corner   Release (V)      Reset (V)        sgood in dip  hv gate, 3.6 V   hv gate, start   Start-up runs
+   ======== ================ ================ ============= ================ ================ ==============
+   typical  1.052 to 1.117   0.929 to 1.018   0.72 mV       2.818 V          2.809 V          13 of 13
+   slow     1.064 to 1.131   0.943 to 1.035   4.2 mV        2.768 V          2.758 V          13 of 13
+   fast     1.025 to 1.088   0.890 to 0.976   0.064 mV      2.875 V          2.866 V          13 of 13
+   ======== ================ ================ ============= ================ ================ ==============
+
+Regulator-loop operating point at slow, located
+   An op-only copy of the slow deck (ss, 2.7 V, -20 degC) was cut down block by block. The first Newton
+   iterations from the all-zero guess reach above 1e10 V (the rppd model warns at its vmax of 9.9e9 V), and every
+   node is NaN after that. Dynamic gmin stepping then stalls at 4.6e-8 S and source stepping at 0.3 to 0.7 % of the
+   supplies. The bias, the regulator and the bench's load converge alone, and so does the core without its ring,
+   each stopped ring stage alone, or the whole ring opened at stage 1's input. With the ring closed the point
+   fails unless the reference's pbias is hinted, because the stopped ring holds its nodes only through its parks
+   and MNOFF, which need vcore and enb up, while on the gmin path the reference starts with the ring still a live
+   loop of nine inversions. Hinting pbias is not enough once the logic is in. ott_gate_sync and ott_counter each
+   fail on their own, and only hints on all nodes of a block bring it in. The stopped ring parks osc high, so the
+   clock gate's latch in ott_gate_sync is holding and the DC problem has two solutions, and the kit flops carry the
+   leakage-held stack nodes noted above. No node of the bias, the regulator or the level shifter floats.
+
+   The bench's own load diode did rest on leakage. In the light case it carries no current, and the fallback left
+   load_bias at 63 mV against 2.6 mV in the Newton solution. A 10 Mohm bench resistor now holds it (it takes
+   0.1 uA of the 60 uA heavy load), and the fallback gives 1.8 uV there.
+
+   How far the fallback is from a true operating point was measured by hinting all 420 nodes with the fallback's
+   own values. Newton then converges at both loads without gmin or source steps. The fallback is furthest off at
+   the slew mirror's input (xldo.slew at 2.414 V against the rail's 2.700 V, since MR finishes charging the 2.2 pF
+   of CD long after the fallback's short run ends) and at the flops' leakage-held nodes (net9 at 0.904 against
+   1.010 V), while nbias is 0.32 mV high. The phase margins are 69.207 and 94.355 degrees with crossovers of 398.0
+   and 470.2 kHz, against 69.205 and 94.366 degrees and 398.7 and 471.3 kHz from the fallback (schematic, analysis
+   decks copied from the slow run, 2026-12-24), so the unsettled nodes move the margin by 0.011 degrees at most.
+   An operating point reached on purpose from a transient, with ngspice's ``optran 0 0 0 0.1u 50u 0`` and
+   with a 5 us supply ramp, stopped with 'timestep too small' in the light case, so the bench keeps ngspice's
+   own sequence. The rest of the fix lies in ott_oscillator (a stopped ring that holds without vcore) and in the
+   kit's cells, and the row stays open.
