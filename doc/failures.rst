@@ -399,9 +399,9 @@ Regulator-loop operating point at slow, located
    node is NaN after that. Dynamic gmin stepping then stalls at 4.6e-8 S and source stepping at 0.3 to 0.7 % of the
    supplies. The bias, the regulator and the bench's load converge alone, and so does the core without its ring,
    each stopped ring stage alone, or the whole ring opened at stage 1's input. With the ring closed the point
-   fails unless the reference's pbias is hinted, because the stopped ring holds its nodes only through its parks
-   and MNOFF, which need vcore and enb up, while on the gmin path the reference starts with the ring still a live
-   loop of nine inversions. Hinting pbias is not enough once the logic is in. ott_gate_sync and ott_counter each
+   fails unless the reference's pbias is hinted. We read this as the gmin path crossing the reference's start
+   while the ring is still a live loop of nine inversions, since its parks and MNOFF hold it only once vcore and
+   enb are up. Hinting pbias is not enough once the logic is in. ott_gate_sync and ott_counter each
    fail on their own, and only hints on all nodes of a block bring it in. The stopped ring parks osc high, so the
    clock gate's latch in ott_gate_sync is holding and the DC problem has two solutions, and the kit flops carry the
    leakage-held stack nodes noted above. No node of the bias, the regulator or the level shifter floats.
@@ -421,3 +421,10 @@ Regulator-loop operating point at slow, located
    with a 5 us supply ramp, stopped with 'timestep too small' in the light case, so the bench keeps ngspice's
    own sequence. The rest of the fix lies in ott_oscillator (a stopped ring that holds without vcore) and in the
    kit's cells, and the row stays open.
+
+   With the resistor the loop bench reads 63.91, 69.21 and 57.40 degrees at typical, slow and fast (light load;
+   91.59, 94.35 and 86.91 heavy, 83.94, 87.44 and 75.74 with the ring running), from ``signoff sim
+   signoff/ott.toml ldo_loop --corner CORNER``, schematic, 2026-12-24, 10.6 CPU-minutes at slow. Slow takes the
+   fallback in all seven of its operating points. Typical takes it once, for the line sweep's first point at
+   2.7 V, with or without the resistor, and an op-only copy at typical fails at 2.7 V and converges at 3.3 V,
+   while slow fails at 2.7, 3.3 and 3.6 V. Fast needs no fallback.
