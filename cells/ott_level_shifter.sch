@@ -131,7 +131,7 @@ T {wire load} 860 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 750 0 1 {name=l81 sig_type=std_logic lab=offset1}
 C {lab_pin.sym} 900 810 0 1 {name=l82 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=MK l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {parks the nand stack at ground while good and ready are both low, about 20 nA as MB. It can only draw from block while good is low, when MA1 holds block} 1160 840 0 0 0.15 0.15 {}
+T {parks the nand stack at ground while good and ready are both low, about 20 nA as MB. It draws from block only while good is low and ready high, when MA1 holds block} 1160 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 750 0 1 {name=l115 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 1180 780 0 0 {name=l116 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 810 0 1 {name=l117 sig_type=std_logic lab=vssa}
