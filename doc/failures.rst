@@ -380,8 +380,8 @@ Level shifter with good on the lower nand input
    leaves block to MA2 against nothing but MA4's leakage, whatever vcore is. MK can only draw from block while good
    is low and ready high, when MA1 holds block at vcore. The stack is still parked while good and ready are both
    low. Each supply_good run now also prints the highest sgood over the deepest part of the dip (sgood_dip_v, 175
-   to 225 us, where vcore is under 0.85 V with good high). Before the swap, samples 1 and 8 at typical released at 0.502 V.
-   The figures below are from ``signoff sim signoff/ott.toml supply_good --corner CORNER`` (nominal, ten samples
+   to 225 us, where vcore is under 0.85 V with good high). Before the swap, samples 1 and 8 at typical released
+   at 0.502 V. The figures below are from ``signoff sim signoff/ott.toml supply_good --corner CORNER`` (nominal, ten samples
    and 3.6 V) and ``signoff sim signoff/ott.toml startup --corner CORNER`` (-20 and 110 degC, ten samples and
    3.6 V), schematic, 2026-12-24.
 
