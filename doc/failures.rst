@@ -393,6 +393,9 @@ Level shifter with good on the lower nand input
    fast     1.025 to 1.088   0.890 to 0.976   0.064 mV      2.875 V          2.866 V          13 of 13
    ======== ================ ================ ============= ================ ================ ==============
 
+   The planted clamp fault (supply_good_clamp_on_rail) still reads 3.594 V on the start-up bench at typical and
+   3.6 V with the swapped stack, against 3.3 V.
+
 Regulator-loop operating point at slow, located
    An op-only copy of the slow deck (ss, 2.7 V, -20 degC) was cut down block by block. The first Newton
    iterations from the all-zero guess reach above 1e10 V (the rppd model warns at its vmax of 9.9e9 V), and every
