@@ -1,5 +1,5 @@
 OttTileThermometer convert bench: rail up, logic brought to just before ready, one fast conversion
-.include ../cells/ott_core.spice
+.include ../cells/ott_sensor.spice
 
 * rail and reference already up
 vrail rail 0 {vdd}
@@ -18,17 +18,8 @@ rrange rangesrc range 100
 * trim codes of the record that the reading uses
 .include typical_trim.sp
 
-* ott_sensor as in cells/ott_sensor.spice, with ott_gate_sync moved into Icarus
-* The synchroniser's 86 transistors clocked by osc were over a third of the deck's and held it to about 110
-* CPU-seconds a simulated microsecond. The system bench keeps them as transistors.
-xbias vdda 0 nbias ott_bias
-xldo vdda 0 vref nbias vcore ott_ldo
-xsupply_good vdda 0 vref nbias good ott_supply_good
-xshift vdda vcore 0 vref nbias good sgood ott_level_shifter
-xcore vcore 0 ring_en rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 osc ott_core
-xwire_osc osc 0 cparasitic c=10f
-xwire_ring_en ring_en 0 cparasitic c=10f
-xwire_sgood sgood 0 cparasitic c=15f
+* the analog part of ott_sensor, with ott_gate_sync in Icarus as in the system bench
+xsensor vdda 0 vref rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 ring_en vcore sgood osc ott_analog
 
 * synchroniser, control and counter under Icarus
 * Inputs are loaded as the mapped cells load them (one flop clock or gate input, about 3 fF, and osc's three).

@@ -20,23 +20,24 @@ rrange rangesrc range 100
 * trim codes of the record that make convert reads with
 .include typical_trim.sp
 
-xsensor vdda 0 vref rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 ring_en gate clear
-+ vcore sgood gclk ott_sensor
+xsensor vdda 0 vref rtrim0 rtrim1 rtrim2 itrim0 itrim1 itrim2 itrim3 ring_en vcore sgood osc ott_analog
 
-* ott_counter and ott_control under Icarus
-* Inputs are loaded as the mapped cells load them (one flop clock or gate input, about 3 fF).
+* ott_gate_sync, ott_counter and ott_control under Icarus
+* The synchroniser's flops and clock gate as transistors stopped this bench 2 to 8 us after the ring started at
+* every corner (doc/failures.rst), so they run as mapped gates here and as transistors in the supply bench.
+* Inputs are loaded as the mapped cells load them (one flop clock or gate input, about 3 fF, and osc's three).
 * Outputs leave through cell-like edges and a 2 kohm drive into the wire.
 cload_clk clk 0 3f
 cload_rst rst_n 0 3f
 cload_sgood sgood 0 3f
 cload_start start 0 3f
 cload_range range 0 3f
-cload_gclk gclk 0 3f
+cload_osc osc 0 8.4f
 .model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p
 .model from_logic dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
-.model ott_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ott_logic.vvp"]
-ain [clk rst_n sgood start range gclk] [clk_d rst_n_d sgood_d start_d range_d gclk_d] to_logic
-alogic [clk_d rst_n_d sgood_d start_d range_d gclk_d]
+.model ott_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ott_system.vvp"]
+ain [clk rst_n sgood start range osc] [clk_d rst_n_d sgood_d start_d range_d osc_d] to_logic
+alogic [clk_d rst_n_d sgood_d start_d range_d osc_d]
 + [gate_d clear_d ring_en_d ready_d done_d
 +  count14_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d
 +  count6_d count5_d count4_d count3_d count2_d count1_d count0_d] ott_logic
@@ -49,6 +50,8 @@ afirmware_out [start_firmware_d] [start_drive] from_logic
 rstart start_drive start 100
 rgate gate_drive gate 2k
 rclear clear_drive clear 2k
+cwire_gate gate 0 10f
+cwire_clear clear 0 10f
 rring_en ring_en_drive ring_en 2k
 acount [count14_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d
 +  count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
@@ -60,7 +63,7 @@ cdone done 0 5f
 cready ready 0 5f
 
 .control
-save v(vdda) v(vcore) v(sgood) v(ring_en) v(gate) v(start) v(ready) v(done) v(xsensor.osc)
+save v(vdda) v(vcore) v(sgood) v(ring_en) v(gate) v(start) v(ready) v(done) v(osc)
 + v(xsensor.xcore.r1top) i(vrail)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14)
@@ -90,8 +93,8 @@ meas tran tgate0 when v(gate)=0.6 rise=1
 meas tran tgate1 when v(gate)=0.6 fall=1
 meas tran tdone when v(done)=0.6 rise=1
 let osc_from = tgate0 + 0.5u
-meas tran tosc0 when v(xsensor.osc)=0.6 rise=1 td=$&osc_from
-meas tran tosc1 when v(xsensor.osc)=0.6 rise=201 td=$&osc_from
+meas tran tosc0 when v(osc)=0.6 rise=1 td=$&osc_from
+meas tran tosc1 when v(osc)=0.6 rise=201 td=$&osc_from
 meas tran rail_avg avg i(vrail) from=$&tgate0 to=$&tgate1
 
 * reference at ready and at the end of the first conversion, as the voltage across R1

@@ -240,8 +240,7 @@ start-up bench holds vref at 1.2 V from the start and ramps the rail from 0 V to
      - 8.80, 8.78
      - U
 
-All of these come from the schematic. The system bench stops at slow and fast a few microseconds after the ring
-starts (see Open items), so its figures are given at typical alone.
+All of these come from the schematic. The system bench's figures at slow and fast are in ``doc/runs.rst``.
 
 Conversion
 ----------
@@ -689,12 +688,6 @@ Open items
 ----------
 
 These items of ``signoff/pending``, and one stop that run U met, bear on the figures above.
-
-System bench at slow and fast
-   The whole-macro bench stops with 'timestep too small' 2 to 7 us after the ring starts at slow and fast, with
-   every node NaN. The count error, the done time, the vcore peak through a conversion, the single release and the
-   reference drift are therefore measured at typical alone. The trim bench, which runs the core and the regulator
-   with the ring running, finishes at every corner.
 
 Regulator margin at slow
    The regulator-loop bench's heavy-load operating point fails at slow, so no phase margin is read there. The

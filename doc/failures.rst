@@ -362,6 +362,23 @@ System bench stops at typical
    every node is finite and the step had grown from 0.05 to 0.8 ns over seven steps while a ring node was moving.
    The plain ring ran the same deck to the end at all three corners.
 
+Synchroniser transistors behind the system bench's stops
+   Cut-down copies of the system deck at typical (schematic core, rail up in 2 us, ring_en, clear and gate from
+   sources, 2026-12-24) located the stop. The analog macro with the transistor synchroniser stopped 1.4 to 5.9 us
+   after the ring started in twelve runs, with or without the XSPICE counter, the supply-good and level-shifter
+   cells, the rppd resistors (ideal resistors instead), the regulator's cap_cmim (ideal capacitors instead), the
+   Sparse solver instead of KLU, trapezoidal steps or an iteration limit of 100 (the last three stopped at exactly
+   the same time point). Without the synchroniser, or with an ideal regulator in place of ott_ldo, the ring ran
+   10 us clean. The ring alone on a stiff vcore with the synchroniser and the Icarus counter also ran 7.7 us clean.
+   With ``set ngdebug`` the failing point shows every rppd in the rail side above its vmax in the same iteration,
+   so one linear solve throws every node far off before the first NaN, which is what a near-singular Jacobian does.
+   The kit's sg13g2_dfrbpq_1 and sg13g2_lgcp_1 hold stack nodes between two off devices while osc runs (net4 of
+   the clock gate at 0.64 V, net12 of both flops at 0.52 V), as found at the loop bench's operating point, and
+   they can't be parked inside the kit's cells. The device that gives the first wild iterate is not named. The
+   system bench therefore runs ott_gate_sync as mapped gates under Icarus with the counter and the control logic,
+   as the plan's bench table has it, with osc loaded by the three clock pins (8.4 fF), and the count reaches the
+   deck only while done is high. The synchroniser's transistors stay in the supply bench and in ott_sensor.
+
 Model bench and convert deck
 ----------------------------
 

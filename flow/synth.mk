@@ -11,7 +11,7 @@ $(IVERILOG) -g2012 -o $@ $^ $(KIT_VERILOG) 2> $@.log; status=$$?; \
 	grep -v 'sorry: ifnone with an edge-sensitive path is not supported' $@.log >&2; exit $$status
 endef
 
-logic: build/logic/ott_logic.vvp
+logic: build/logic/ott_system.vvp
 
 # A write_spice jumper would be an ideal source, so a netlist with one is refused.
 build/logic/%.spice: rtl/%.sv $(SYNTH_SCRIPT)
@@ -22,6 +22,7 @@ build/logic/%.spice: rtl/%.sv $(SYNTH_SCRIPT)
 
 build/logic/%.v: build/logic/%.spice ;
 
-# ott_counter and ott_control as mapped gates, for d_cosim in the system bench
-build/logic/ott_logic.vvp: benches/ott_logic.sv build/logic/ott_counter.v build/logic/ott_control.v
+# the three logic modules as mapped gates, for d_cosim in the system bench
+build/logic/ott_system.vvp: benches/system_logic.sv benches/ott_logic.sv build/logic/ott_gate_sync.v \
+		build/logic/ott_counter.v build/logic/ott_control.v
 	$(icarus)

@@ -58,7 +58,7 @@ reasons.
 | Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.201 to 1.230 V | startup, every corner at -20 and 110 degC |
 | Supply-good rising and falling rail | below 2.6 V | 2.6 V rising | 2.47 to 2.48 V rising, 2.17 V falling | supply_good, every corner |
 | Largest hv gate voltage, 3.6 V rail | 3.3 V | 3.3 V | 2.87 V | supply_good and startup, every corner |
-| Count error, fast range | under 2 counts | 2 counts | not read: the system bench stops after the ring starts (0.55 counts at typical in the convert deck, synchroniser in Icarus) | system |
+| Count error, fast range | under 2 counts | 2 counts | 0.57, 0.16 and 0.48 counts at typical, slow and fast; done 7.0 us after start | system, single runs 2026-12-24, schematic core |
 | Precise step at 110 degC | 0.05 degC | 0.15 degC | 0.038, 0.056 and 0.025 degC at typical, slow and fast (model) | model, all corners |
 | Model against transistors, -20, 25 and 110 degC | none | 1 degC | 0.60, 0.51 and 0.998 degC at typical, slow and fast (1.03 degC at fast on readings settled for 3 us) | model, all corners, 232 to 275 CPU-seconds a corner |
 | Logic bench misses, RTL and mapped gates | 0 | 0 | 0 of 57 checks in each view | logic, model defaults |
@@ -70,9 +70,10 @@ stage's switches through a two-inverter sense buffer, so that its period is clos
 corner. A plain starved ring was drawn and extracted as well, but with one shared k it read up to 4.7 degC off,
 against 3 degC (`doc/failures.rst`). The supply current is 48.5 uA against the 40 uA stretch: the analog macro with
 the gate synchroniser draws 37.5 uA with the ring running, the transistor counter 5.0 uA at 61 MHz and the control
-logic 6.0 uA through the gate. The whole-macro system bench stops with 'timestep too small' a few microseconds
-after the ring starts at every corner, so its rows stand open, and the regulator-loop bench reaches its operating
-point at slow only through ngspice's fallback (`doc/failures.rst`).
+logic 6.0 uA through the gate. The whole-macro system bench runs the gate synchroniser, the counter and the
+control logic as mapped gates under Icarus, because the synchroniser's kit flops as transistors stopped it a few
+microseconds after the ring started at every corner. The regulator-loop bench reaches its operating point at slow
+only through ngspice's fallback (`doc/failures.rst`).
 
 The model bench reads the core on a regulator that starts with a stand-in for the ring's load, which steps aside as
 the ring starts, so each reading can open its window 1 us after the ring's start. At fast and 110 degC the model
@@ -89,8 +90,8 @@ It simulates the macro from a rail that is already up (`benches/convert.sp`, thr
 prints a line for each microsecond simulated and for each step of the sequence, with the minutes taken. The
 control logic is brought to eight clk cycles before ready by a burst of fast clock edges in the deck's own Icarus
 wrapper (`benches/convert_logic.sv`), so the ring starts at 0.72 us and the gate opens at 2.23 us. The deck
-builds ott_sensor from its blocks with ott_gate_sync as mapped gates in Icarus, which keeps it to about 9 minutes
-on one core. The whole power-up from 0 V, with the synchroniser as transistors, is the system bench's job. The trim
+runs the analog part of ott_sensor with ott_gate_sync as mapped gates in Icarus, as the system bench does, which
+keeps it to about 9 minutes on one core. The whole power-up from 0 V is the system bench's job. The trim
 codes are those of `benches/typical_trim.sp`, as in the system bench. A run at typical ends like this:
 
     8.2 min  gate closed at 8.63 us
