@@ -532,3 +532,52 @@ layout fault caught, core_freq_min missed (pending).
 The model bench alone afterwards (``signoff sim signoff/ott.toml model --corner typical,slow,fast -j 3``, 30-minute
 time-out) met both rows: agreement 0.67, 0.53 and 0.93 degC, precise step 0.038, 0.056 and 0.025 degC at typical,
 slow and fast.
+
+System bench with the synchroniser in Icarus
+--------------------------------------------
+
+From 2026-12-24 the system bench runs ott_gate_sync as mapped gates under Icarus with the counter and the control
+logic (``doc/failures.rst``, Synchroniser transistors behind the system bench's stops). Single runs on the
+schematic core, ``signoff sim signoff/ott.toml system --corner CORNER -j 1``, one core each, three at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Count, expected
+     - Ring (MHz)
+     - Done after start (us)
+     - sgood (us)
+     - vcore peak (V)
+     - Reference drift (%)
+     - Rail during the gate (uA)
+     - CPU (min)
+   * - typical
+     - 394, 394.57
+     - 61.65
+     - 7.00
+     - 8.91
+     - 1.218
+     - 0.0017
+     - 35.2
+     - 17
+   * - slow
+     - 397, 397.16
+     - 62.06
+     - 7.00
+     - 11.17
+     - 1.201
+     - 0.0007
+     - 33.5
+     - 13
+   * - fast
+     - 242, 241.52
+     - 37.74
+     - 7.00
+     - 8.17
+     - 1.215
+     - 0.0052
+     - 34.3
+     - 10
+
+Each corner runs the typical record's codes, so the fast ring is slow here. Supply-good rose once at every corner.
