@@ -496,3 +496,24 @@ Regulator-loop operating point at slow, located
    fallback in all seven of its operating points. Typical takes it once, for the line sweep's first point at
    2.7 V, with or without the resistor, and an op-only copy at typical fails at 2.7 V and converges at 3.3 V,
    while slow fails at 2.7, 3.3 and 3.6 V. Fast needs no fallback.
+
+Ring on its extraction
+----------------------
+
+Resized loads and the macro on the extracted core (error on the drawn core, first attempt)
+   The three ring loads were cut from 5 um to 4.2 um cap_cmim squares (about 27 fF) in the schematic and the
+   drawing, so that the extracted ring at rtrim 4 and itrim 6 ran 61.04, 55.63 and 65.69 MHz at typical, slow and
+   fast, meeting core_freq_min, with DRC clean and LVS matched. With every macro bench on the extraction the trim
+   reading's window had to open at 3.0 us (at 2.2 us the reading was still 0.44 % low at -20 degC), so a reading
+   cost 3.7 to 7.3 CPU-minutes and the trim bench's fit variant 64.5 to 65.4 CPU-minutes a corner. The refitted
+   shared k of -0.191 left 1.82, 4.06 and 2.16 degC at typical, slow and fast, no shared k did better than
+   3.04 degC, every corner's trim sat at an end of the rtrim range (rtrim 0, 0 and 7), and the supply shift at slow
+   and -20 degC rose to 2.28 degC against 0.07 degC on the schematic (single runs on 2026-12-24, ``signoff sim
+   signoff/ott.toml trim`` with the fit variant at three corners and without it at slow). The cause is the
+   temperature ratio f(85 degC)/f(25 degC) at rtrim 4, which the drawn wire loads flatten (schematic copies of the
+   trim bench's probe pair at typical: 0.8034 with 5 um loads, 0.8176 with their drawn wire loads, 0.8246 with
+   4.2 um loads and theirs, 0.8204 extracted). The ring alone at a fixed current moves the other way, so the
+   current that the bias path gives the running ring is the suspect. Since error, supply_shift and
+   trim_codes_inside_typical would be missed, the resized ring and the extracted core are not in the design yet.
+   The ratio must be restored first, by removing that interaction or by recentring R1, then k refitted.
+

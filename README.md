@@ -43,8 +43,9 @@ The figures below are from the schematic netlists (xschem leaves, the Yosys SPIC
 the sign-off run of `.ci/run` on a clean clone on 2026-12-23 (`doc/runs.rst`, section Fourth revision) and the
 single-bench runs recorded in `doc/runs.rst`. The sensing core is drawn from coordinates (`signoff/core.toml`: DRC
 clean, LVS match, 19,037 um2). Its extracted ring runs within 3 % of the schematic with the drawn wire loads, but
-at 0.77 of the schematic without them, so the macro's benches still simulate the core from its schematic until the
-ring's loads are resized for that wiring. The items that are not met yet stand in `signoff/pending` with their
+at 0.77 of the schematic without them. Smaller loads bring the drawn ring above 55 MHz but flatten its
+temperature ratio, so that the error row is missed at slow on the extraction (4.06 degC), and the macro's benches
+still simulate the core from its schematic (`doc/failures.rst`, Ring on its extraction). The items that are not met yet stand in `signoff/pending` with their
 reasons.
 
 | Figure | Plan target | Limit | Result | Run |
