@@ -56,6 +56,10 @@ runs are these:
      - ``signoff sim signoff/core.toml core_freq --corner typical,slow,fast -j 2`` on the redrawn core, extracted and
        with ``--schematic`` (2026-12-23)
      - ``doc/failures.rst``, section Drawn core
+   * - Y
+     - ``signoff sim signoff/ott.toml system --corner CORNER -j 1`` at typical, slow and fast, ott_gate_sync with the
+       counter and the control logic under Icarus (2026-12-24)
+     - ``doc/runs.rst``, System bench with the synchroniser in Icarus
    * - B
      - single-bench runs, ``signoff sim signoff/ott.toml BENCH --corner CORNER`` (2026-12-22 to 2026-12-24)
      - ``doc/runs.rst`` by bench, and ``doc/failures.rst`` for the regulator loop at typical
@@ -131,7 +135,7 @@ Timing
 ~~~~~~
 
 The logic figures are from the logic's own bench in Icarus (RTL and mapped gates, run B) and from the system bench
-at typical (schematic analog with the mapped logic in Icarus, run B). The cycle counts are those of the RTL.
+(schematic analog with the mapped logic in Icarus, run Y). The cycle counts are those of the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +149,10 @@ at typical (schematic analog with the mapped logic in Icarus, run B). The cycle 
      - The gates are counted in clk cycles, so the reading scales with the clock's error
    * - ring_en after sgood
      - 256 clk cycles
-     - 255.5 cycles on the system bench at typical
+     - 255.1 to 255.6 cycles on the system bench
    * - ready after sgood
      - 320 clk cycles (32 us)
-     - 319.5 cycles on the system bench at typical
+     - 319.1 to 319.6 cycles on the system bench
    * - start high and low
      - at least 2 clk cycles each
      - start passes through a synchroniser on the falling clk edge
@@ -157,7 +161,7 @@ at typical (schematic analog with the mapped logic in Icarus, run B). The cycle 
      - on the clk edge that accepts start (163 ns in the logic bench)
    * - done after start, fast range
      - 7.3 us at most
-     - 73 clk cycles in the worst phase; 7.0 us on the system bench at typical, 6.96 us in the logic bench
+     - 73 clk cycles in the worst phase; 7.00 us on the system bench at every corner, 6.96 us in the logic bench
    * - done after start, precise range
      - 103.3 us at most
      - 1033 clk cycles in the worst phase, from the RTL; not measured on transistors
@@ -224,16 +228,16 @@ start-up bench holds vref at 1.2 V from the start and ramps the rail from 0 V to
      - 1.084, 0.972
      - 1.044, 0.916
      - B, supply_good
-   * - sgood on the system bench's 3.3 V ramp (us)
-     - 9.18
-     - not measured
-     - not measured
-     - B, system
+   * - sgood on the system bench's ramp to the corner's rail (us)
+     - 8.91
+     - 11.17
+     - 8.17
+     - Y
    * - vcore dip when the ring starts (mV)
-     - 58
-     - not measured
-     - not measured
-     - B, system
+     - 55
+     - 53
+     - 52
+     - Y
    * - sgood on the start-up bench's ramp to the corner's rail, -20 and 110 degC (us)
      - 9.53, 9.50
      - 11.78, 11.28
@@ -350,12 +354,12 @@ the worst measured corner, and a corner that was not measured is named so, with 
      - Run
    * - count error, fast range (counts)
      - 2
-     - 0.08
-     - not measured
-     - not measured
-     - 1.92
+     - 0.57
+     - 0.16
+     - 0.48
+     - 1.43
      - schematic, logic in Icarus
-     - B, system (0.09 in S)
+     - Y
    * - error after trim, -20 to 110 degC
      - 3
      - 1.48
@@ -382,12 +386,12 @@ the worst measured corner, and a corner that was not measured is named so, with 
      - S
    * - done after start, fast range (us)
      - 8
-     - 7.0
-     - not measured
-     - not measured
+     - 7.00
+     - 7.00
+     - 7.00
      - 1.0
      - schematic, logic in Icarus
-     - B, system
+     - Y
    * - fast step at 110 degC (degC)
      - 1
      - 0.58
@@ -525,28 +529,28 @@ The project adds rows of its own that a user of the macro will care about:
      - U
    * - vcore peak through power-up and a conversion (V)
      - 1.32
-     - 1.238
-     - not measured
-     - not measured
-     - 0.082
+     - 1.218
+     - 1.201
+     - 1.215
+     - 0.102
      - schematic, logic in Icarus
-     - B, system
+     - Y
    * - sgood releases through the ring's start
      - exactly 1
-     - not recorded
-     - not measured
-     - not measured
+     - 1
+     - 1
+     - 1
      -
      - schematic, logic in Icarus
-     - B, system
+     - Y
    * - reference drift, ready to the end of a fast conversion (%)
      - 0.1
-     - 0.0008
-     - not measured
-     - not measured
-     - 0.099
+     - 0.0017
+     - 0.0007
+     - 0.0052
+     - 0.095
      - schematic, logic in Icarus
-     - B, system
+     - Y
    * - trim codes inside their ranges, typical part (codes, at least)
      - 1
      - 3
