@@ -18,8 +18,7 @@ module ott_convert_logic (
     output [14:0] count
 );
 
-    logic [14:0] counted;
-    logic        clear, gclk;
+    logic clear;
 
     function automatic real now_us();
         return $realtime / 1000.0;
@@ -36,31 +35,20 @@ module ott_convert_logic (
     logic burst_clk = 1'b0;
     wire  logic_clk = bursting ? burst_clk : clk;
 
-    ott_gate_sync gate_sync (
-        .osc  (osc),
-        .gate (gate),
-        .clear(clear),
-        .gclk (gclk)
-    );
-
-    ott_logic logic_core (
+    ott_system_logic logic_core (
         .clk    (logic_clk),
         .rst_n  (rst_n),
         .sgood  (sgood),
         .start  (start),
         .range  (range),
+        .osc    (osc),
         .gate   (gate),
-        .gclk   (gclk),
         .clear  (clear),
         .ring_en(ring_en),
         .ready  (ready),
         .done   (done),
-        .count  (counted)
+        .count  (count)
     );
-
-    // The count reaches the deck only while it is valid. Its bits toggling through the gate would each force
-    // the analog step down at their bridge edges.
-    assign count = done ? counted : 15'd0;
 
     // fast hold-off
     // The hand-over waits 10 ns past a falling clk edge, so clk is low and makes no extra edge.
@@ -106,7 +94,7 @@ module ott_convert_logic (
         end
 
     always @(posedge done) begin
-        $display("convert: done at %0.2f us, count %0d", now_us(), counted);
+        $display("convert: done at %0.2f us, count %0d", now_us(), logic_core.counted);
         $fflush;
     end
 

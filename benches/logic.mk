@@ -43,6 +43,6 @@ logic-bench: build/logic/logic_rtl.vvp build/logic/logic_gates.vvp
 	done; echo "failures = $$total"
 
 # Mapped logic with the gate synchroniser for the convert deck, with the wrapper that brings it to just before ready
-build/logic/ott_convert.vvp: benches/convert_logic.sv benches/ott_logic.sv build/logic/ott_gate_sync.v build/logic/ott_counter.v build/logic/ott_control.v
+build/logic/ott_convert.vvp: benches/convert_logic.sv benches/system_logic.sv benches/ott_logic.sv build/logic/ott_gate_sync.v build/logic/ott_counter.v build/logic/ott_control.v
 	@mkdir -p $(@D)
 	$(icarus)
