@@ -30,6 +30,9 @@ cload_sgood sgood 0 3f
 cload_start start 0 3f
 cload_range range 0 3f
 cload_osc osc 0 8.4f
+* ott_gate_sync's own draw from vcore, which its Icarus model leaves out: 2.73 uA with osc at 61.5 MHz and
+* 3.57 uA while it gates (its transistor cells on a 1.2 V source at typical, 2026-12-24)
+bsync vcore 0 i = 2.73u * (1 + tanh((v(ring_en) - 0.6) / 0.05)) / 2 + 0.84u * (1 + tanh((v(gate) - 0.6) / 0.05)) / 2
 .model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p
 .model from_logic dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
 .model ott_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ott_convert.vvp"]

@@ -58,7 +58,7 @@ runs are these:
      - ``doc/failures.rst``, section Drawn core
    * - Y
      - ``signoff sim signoff/ott.toml system --corner CORNER -j 1`` at typical, slow and fast, ott_gate_sync with the
-       counter and the control logic under Icarus (2026-12-24)
+       counter and the control logic under Icarus and its current stand-in on vcore (2026-12-24)
      - ``doc/runs.rst``, System bench with the synchroniser in Icarus
    * - B
      - single-bench runs, ``signoff sim signoff/ott.toml BENCH --corner CORNER`` (2026-12-22 to 2026-12-24)
@@ -234,9 +234,9 @@ start-up bench holds vref at 1.2 V from the start and ramps the rail from 0 V to
      - 8.17
      - Y
    * - vcore dip when the ring starts (mV)
-     - 55
-     - 53
-     - 52
+     - 58
+     - 56
+     - 54
      - Y
    * - sgood on the start-up bench's ramp to the corner's rail, -20 and 110 degC (us)
      - 9.53, 9.50
@@ -354,10 +354,10 @@ the worst measured corner, and a corner that was not measured is named so, with 
      - Run
    * - count error, fast range (counts)
      - 2
-     - 0.57
+     - 0.54
      - 0.16
      - 0.48
-     - 1.43
+     - 1.46
      - schematic, logic in Icarus
      - Y
    * - error after trim, -20 to 110 degC
@@ -530,7 +530,7 @@ The project adds rows of its own that a user of the macro will care about:
    * - vcore peak through power-up and a conversion (V)
      - 1.32
      - 1.218
-     - 1.201
+     - 1.203
      - 1.215
      - 0.102
      - schematic, logic in Icarus
@@ -545,10 +545,10 @@ The project adds rows of its own that a user of the macro will care about:
      - Y
    * - reference drift, ready to the end of a fast conversion (%)
      - 0.1
+     - 0.0021
+     - 0.0010
      - 0.0017
-     - 0.0007
-     - 0.0052
-     - 0.095
+     - 0.098
      - schematic, logic in Icarus
      - Y
    * - trim codes inside their ranges, typical part (codes, at least)

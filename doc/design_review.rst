@@ -90,8 +90,10 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
    * - 13
      - With the counter under Icarus, the gate synchroniser's current is missing from the ring's start step.
      - high
-     - ott_gate_sync is its own module and stays transistors in the system bench.
-     - ``system.vcore_dip_v`` and ``system.ref_drift_pct``.
+     - ott_gate_sync is its own module. Its kit flops as transistors stopped the system bench (M6), so there it runs
+       under Icarus and a current stand-in on vcore draws what its cells draw with osc running (2.73 uA, 3.57 uA
+       while gating, measured on its transistors). The supply bench keeps it as transistors.
+     - ``system.vcore_dip_v`` and ``system.ref_drift_pct``; ``supply.rail_ua`` with the transistor synchroniser.
    * - 14
      - No bench saw the reference at ready, after the ring's start has kicked vcore.
      - high
@@ -187,8 +189,10 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
        operating point at typical and slow, start-up at one crossing.
      - high
      - Every node of the stopped ring parked to a rail by a minimum device. The loop bench's heavy-load reference
-       diode is hinted, since a 60 uA step into it threw the first Newton step to NaN. The system bench still stops
-       with the sense-buffered ring running, and the loop bench's heavy-load point at slow still fails (pending).
+       diode is hinted, since a 60 uA step into it threw the first Newton step to NaN. The system bench's stops
+       with the ring running came with the synchroniser's kit flops as transistors, whose stack nodes can't be
+       parked, so it runs that module under Icarus (``doc/failures.rst``). The loop bench's operating points at slow
+       still converge only through ngspice's fallback (pending).
      - function, fast_done, phase_margin, vcore_peak_system, single_release and reference_drift at every corner.
    * - M7
      - The drawn ring runs at half its schematic's frequency, because the sense-buffer nodes carry 9 to 35 fF of

@@ -377,7 +377,9 @@ Synchroniser transistors behind the system bench's stops
    they can't be parked inside the kit's cells. The device that gives the first wild iterate is not named. The
    system bench therefore runs ott_gate_sync as mapped gates under Icarus with the counter and the control logic,
    as the plan's bench table has it, with osc loaded by the three clock pins (8.4 fF), and the count reaches the
-   deck only while done is high. The synchroniser's transistors stay in the supply bench and in ott_sensor.
+   deck only while done is high. A current stand-in on vcore keeps the synchroniser's own draw in the ring's start
+   step (2.73 uA with osc at 61.5 MHz and 3.57 uA while it gates, from its transistor cells on a 1.2 V source at
+   typical). The synchroniser's transistors stay in the supply bench and in ott_sensor.
 
 Model bench and convert deck
 ----------------------------

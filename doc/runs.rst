@@ -581,3 +581,26 @@ schematic core, ``signoff sim signoff/ott.toml system --corner CORNER -j 1``, on
      - 10
 
 Each corner runs the typical record's codes, so the fast ring is slow here. Supply-good rose once at every corner.
+
+With the synchroniser's current stand-in on vcore (2.73 uA with osc running, 3.57 uA while it gates), the same
+command gave at typical, slow and fast: count 394, 397 and 242 against 394.54, 397.16 and 241.52 expected, done
+7.00 us after start, vcore at most 1.218, 1.203 and 1.215 V, a vcore dip of 58, 56 and 54 mV at the ring's start,
+reference drift 0.0021, 0.0010 and 0.0017 %, and 38.8, 37.1 and 37.9 uA from the rail during the gate.
+
+Fifth revision
+--------------
+
+The system bench runs ott_gate_sync under Icarus, the level shifter's nand stack has good at its foot, the model
+bench reads on a preloaded regulator, and ``make convert`` runs its own deck from just before ready. The core is
+still simulated from its schematic with 5 um ring loads (``doc/failures.rst``, Ring on its extraction).
+
+The sign-off run of ``.ci/run`` on a clean clone of 28c1ae6 (2026-12-24, 8 cores, 48 minutes and 293
+CPU-minutes) ended SIGNOFF PASS for ``signoff/ott.toml`` (28 of 28 rows, 3 of 3 planted faults caught) and
+SIGNOFF OPEN for ``signoff/core.toml`` (core_freq_min, pending). Its figures: error 2.367 degC worst (schematic
+core), supply shift 0.069 degC, fast step at most 0.764 degC, error over ten mismatch samples at most
+2.245 degC (stretch row missed), phase margin at least 57.4 degrees, supply current 48.5 uA, start-up settled in
+1.08 us with vcore at most 1.230 V, supply-good rising at 2.479 V (2.498 V worst sample), largest hv gate
+2.875 V, count error 0.57 counts worst, done 7.00 us after start, vcore at most 1.218 V through a conversion,
+reference drift at most 0.0052 %, model agreement 0.998 degC worst and precise step at most 0.056 degC, logic
+bench and reset test 0, flow 0 violations with 4.44 ns setup and 0.116 ns hold slack. That run's system bench did
+not yet carry the synchroniser's current stand-in.

@@ -40,7 +40,8 @@ second-order curve (package `ott_thermometer`). The macro runs from a 2.7 to 3.6
 ## Results
 
 The figures below are from the schematic netlists (xschem leaves, the Yosys SPICE of the logic) in ngspice, from
-the sign-off run of `.ci/run` on a clean clone on 2026-12-23 (`doc/runs.rst`, section Fourth revision) and the
+the sign-off run of `.ci/run` on a clean clone on 2026-12-24 (`doc/runs.rst`, section Fifth revision: SIGNOFF PASS
+for `signoff/ott.toml`, 293 CPU-minutes, 48 minutes on 8 cores) and the
 single-bench runs recorded in `doc/runs.rst`. The sensing core is drawn from coordinates (`signoff/core.toml`: DRC
 clean, LVS match, 19,037 um2). Its extracted ring runs within 3 % of the schematic with the drawn wire loads, but
 at 0.77 of the schematic without them. Smaller loads bring the drawn ring above 55 MHz but flatten its
@@ -59,7 +60,7 @@ reasons.
 | Peak vcore on a 10 us ramp | 1.25 V | 1.32 V | 1.201 to 1.230 V | startup, every corner at -20 and 110 degC |
 | Supply-good rising and falling rail | below 2.6 V | 2.6 V rising | 2.47 to 2.48 V rising, 2.17 V falling | supply_good, every corner |
 | Largest hv gate voltage, 3.6 V rail | 3.3 V | 3.3 V | 2.87 V | supply_good and startup, every corner |
-| Count error, fast range | under 2 counts | 2 counts | 0.57, 0.16 and 0.48 counts at typical, slow and fast; done 7.0 us after start | system, single runs 2026-12-24, schematic core |
+| Count error, fast range | under 2 counts | 2 counts | 0.54, 0.16 and 0.48 counts at typical, slow and fast; done 7.0 us after start | system, single runs 2026-12-24, schematic core |
 | Precise step at 110 degC | 0.05 degC | 0.15 degC | 0.038, 0.056 and 0.025 degC at typical, slow and fast (model) | model, all corners |
 | Model against transistors, -20, 25 and 110 degC | none | 1 degC | 0.60, 0.51 and 0.998 degC at typical, slow and fast (1.03 degC at fast on readings settled for 3 us) | model, all corners, 232 to 275 CPU-seconds a corner |
 | Logic bench misses, RTL and mapped gates | 0 | 0 | 0 of 57 checks in each view | logic, model defaults |
