@@ -604,3 +604,8 @@ core), supply shift 0.069 degC, fast step at most 0.764 degC, error over ten mis
 reference drift at most 0.0052 %, model agreement 0.998 degC worst and precise step at most 0.056 degC, logic
 bench and reset test 0, flow 0 violations with 4.44 ns setup and 0.116 ns hold slack. That run's system bench did
 not yet carry the synchroniser's current stand-in.
+
+The sign-off run of ``.ci/run`` on a clean clone of 75e00aa, with the stand-in in the system bench (2026-12-24,
+8 cores, 62 minutes and 387 CPU-minutes, a ``make convert`` run beside it), ended the same way: SIGNOFF PASS for
+``signoff/ott.toml`` (28 of 28 rows, 3 of 3 faults) and SIGNOFF OPEN for ``signoff/core.toml``. Its figures differ
+from the run above only in the system rows: count error 0.54 counts worst, reference drift at most 0.0021 %.
