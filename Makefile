@@ -80,3 +80,17 @@ crossings: cells
 
 clean:
 	rm -rf build
+
+# Stand-ins for the kit's OSDI libraries that report the first non-finite device (debug/osdi_probe.c).
+# Run a copy of a bench's run.sp with SPICE_USERINIT_DIR=build/probe PDK=ihp-sg13g2 ngspice -b run.sp.
+OSDI_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+OSDI_LIBRARIES := $(basename $(notdir $(wildcard $(OSDI_DIR)/*.osdi)))
+
+.PHONY: probe
+probe: $(OSDI_LIBRARIES:%=build/probe/%.osdi)
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10' \
+	  $(foreach library,$(OSDI_LIBRARIES),'osdi $(abspath build/probe/$(library).osdi)') > build/probe/.spiceinit
+
+build/probe/%.osdi: debug/osdi_probe.c $(OSDI_DIR)/%.osdi
+	@mkdir -p $(@D)
+	$(CC) -O2 -Wall -shared -fPIC -DREAL_LIBRARY='"$(OSDI_DIR)/$*.osdi"' -o $@ $< -ldl -lm
