@@ -76,6 +76,17 @@ specification asks there for each block's shortest bench only.
 The whole target took 88.3 CPU-minutes (user and system time) in 51 minutes, with at most two ngspice at
 once in the trim bench. The trim bench alone took 11.8 to 14.4 CPU-minutes a crossing, in 12 readings.
 
+The start-up and supply-good columns were run again on 2026-12-24 from commit 51dc7d8, which has the
+sense-buffered ring with its parks and the redesigned supply-good comparator and level shifter. At each crossing
+we ran::
+
+    signoff sim benches/crossings.toml startup --corner NAME --samples 0 -j 2 --out build/signoff/cross
+    signoff sim benches/crossings.toml supply_good --corner NAME --samples 0 -j 2 --out build/signoff/cross
+
+Both benches also run at a 3.6 V rail for their hv gate rows. A start-up call (three runs) took 23 to 28
+CPU-seconds and a supply-good call (two runs) 17 to 20, so the twelve calls took 4.6 CPU-minutes. The core_tc
+and trim rows below are still those of 2026-12-23.
+
 Figures
 -------
 
@@ -94,7 +105,7 @@ table.
      - fast_low_rail
      - slow_high_rail
    * - startup.settle_us at -20 degC (max 20, plan 10)
-     - failed
+     - 0.00
      - 0.00
      - 0.00
      - 0.00
@@ -102,27 +113,27 @@ table.
      - 0.00
    * - startup.settle_us at 110 degC (max 20, plan 10)
      - 0.00
-     - 4.16
+     - 4.58
      - 0.00
-     - 0.23
-     - 0.61
-     - 0.00
+     - 0.64
+     - 0.90
+     - 0.0018 (not judged)
    * - startup.vcore_peak_v at -20 degC (max 1.32, plan 1.25)
-     - failed
-     - 1.256
-     - 1.248
-     - 1.248
-     - 1.232
-     - 1.260
-   * - startup.vcore_peak_v at 110 degC (max 1.32, plan 1.25)
+     - 1.203
+     - 1.235
+     - 1.223
      - 1.222
-     - 1.232
-     - 1.224
-     - 1.228
-     - 1.224
-     - 1.230
+     - 1.212
+     - 1.231
+   * - startup.vcore_peak_v at 110 degC (max 1.32, plan 1.25)
+     - 1.209
+     - 1.221
+     - 1.211
+     - 1.215
+     - 1.213
+     - 1.215
    * - startup.releases at -20 degC (exactly 1)
-     - failed
+     - 1
      - 1
      - 1
      - 1
@@ -135,27 +146,41 @@ table.
      - 1
      - 1
      - 1
+   * - startup.hv_gate_max_v at a 3.6 V rail (max 3.3)
+     - 2.723
+     - 2.912
+     - 2.783
+     - 2.836
+     - 2.866
+     - 2.758
    * - supply_good.rise_v (max 2.6, plan 2.40 to 2.55)
-     - 2.494
-     - 2.505
-     - 2.501
-     - 2.500
-     - 2.491
-     - 2.507
+     - 2.472
+     - 2.477
+     - 2.479
+     - 2.479
+     - 2.464
+     - 2.488
    * - supply_good.fall_v (plan 2.10 to 2.30)
-     - 2.181
-     - 2.164
-     - 2.172
-     - 2.172
-     - 2.177
-     - 2.168
+     - 2.183
+     - 2.166
+     - 2.169
+     - 2.169
+     - 2.183
+     - 2.166
    * - supply_good.idd_good_ua (plan under 2)
-     - 1.89
-     - 1.86
-     - 1.96
-     - 1.96
-     - 2.23
-     - 1.83
+     - 2.018
+     - 2.045
+     - 1.997
+     - 1.966
+     - 2.493
+     - 1.697
+   * - supply_good.hv_gate_max_v at a 3.6 V rail (max 3.3)
+     - 2.731
+     - 2.924
+     - 2.792
+     - 2.845
+     - 2.875
+     - 2.768
    * - core_tc.f_ratio_85_25
      - 1.0324
      - 1.0214
@@ -234,7 +259,8 @@ as long as the error row holds there, and it does.
 Misses and failed runs
 ----------------------
 
-No measured figure misses a limit of the specification. These runs and figures are unmet.
+No measured figure misses a limit of the specification, and every start-up and supply-good run at the crossings
+finished. These figures are unmet or not judged.
 
 .. list-table::
    :header-rows: 1
@@ -243,24 +269,16 @@ No measured figure misses a limit of the specification. These runs and figures a
      - Run or figure
      - Result
      - Limit or plan
-   * - slow_low_passives
-     - startup at -20 degC
-     - Did not finish. ngspice stopped with "Timestep too small" at 11.32 us (trouble with node vdda), so
-       settle_us, vcore_peak_v and releases are not measured, and the rows startup and vcore_peak_startup are not
-       judged at -20 degC there.
-     - the run must finish
+   * - slow_high_rail
+     - startup.settle_us at 110 degC
+     - 0.0018 us, measured, but ``signoff sim`` does not judge the startup row and exits 1, because it reads a
+       figure this far under its limit as one that lacks its unit's prefix. The bench needs ``as_printed =
+       ["settle_us"]`` in ``signoff/ott.toml``.
+     - max 20 us
    * - slow_low_passives
      - trim.slope_110_khz_per_c
-     - 195 kHz/degC
+     - 195 kHz/degC, from the ring of 2026-12-23, to be rerun once the ring is settled
      - plan at least 200
-   * - fast_high_passives
-     - startup.vcore_peak_v at -20 degC
-     - 1.256 V
-     - plan 1.25 (limit 1.32 met)
-   * - slow_high_rail
-     - startup.vcore_peak_v at -20 degC
-     - 1.260 V
-     - plan 1.25 (limit 1.32 met)
    * - all six
      - trim.error_c
      - 1.75 to 2.45 degC
@@ -269,12 +287,64 @@ No measured figure misses a limit of the specification. These runs and figures a
      - trim.supply_shift_c
      - 0.513 degC, at -20 degC
      - plan 0.4 (limit 1 met)
-   * - fast_low_rail
+   * - fast_low_rail, fast_high_passives, slow_low_passives
      - supply_good.idd_good_ua
-     - 2.23 uA
+     - 2.493, 2.045 and 2.018 uA
      - plan under 2
 
-The start-up run stalled 0.32 us after the ramp ends, close to where supply-good releases in the same crossing's
-110 degC run (11.37 us). Design failures, entry Start-up bench stalls, records the same kind of stall at the
-supply-good trip. The slope miss at slow_low_passives puts the fast step at 0.80 degC, still under its 1 degC
-limit.
+The peaks of vcore that stood above the plan's 1.25 V on 2026-12-23 (1.256 V at fast_high_passives and 1.260 V
+at slow_high_rail, both at -20 degC) are now 1.235 and 1.231 V. The supply-good cell's own current rose by 0.1 to
+0.3 uA with the redesigned comparator, which puts three crossings just over the plan. The slope miss at
+slow_low_passives puts the fast step at 0.80 degC, still under its 1 degC limit.
+
+Start-up at slow_low_passives over samples and time steps
+---------------------------------------------------------
+
+The start-up run at slow_low_passives and -20 degC stopped on 2026-12-23 with the ring's stack nodes unparked.
+With the parks it finishes, and we ran it again with mismatch and with other largest time steps to see how close
+it is to a stop. The ten samples come from::
+
+    signoff sim benches/crossings.toml startup --corner slow_low_passives --samples 10 -j 2 --out build/signoff/cross
+    signoff sim benches/crossings.toml supply_good --corner slow_low_passives --samples 10 -j 2 --out build/signoff/cross
+
+Every one of the 13 start-up runs (-20 degC, 110 degC, a 3.6 V rail and ten samples) settles at 0 us with one
+release and a vcore peak of 1.200 to 1.225 V, and the 12 supply-good runs give a rising rail of 2.446 to
+2.484 V and a falling rail of 2.172 to 2.207 V. ``debug/step_sweep.sh`` then reruns each of these runs with the
+deck's largest step changed, for example::
+
+    debug/step_sweep.sh build/signoff/cross build/cross/sweep_startup 5n 10n 50n 100n 250n
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Start-up runs finished
+     - Supply-good runs finished
+   * - 5 ns
+     - 13 of 13
+     -
+   * - 10 ns
+     - 13 of 13
+     -
+   * - 25 ns (start-up bench)
+     - 13 of 13
+     - 12 of 12
+   * - 50 ns
+     - 13 of 13
+     - 12 of 12
+   * - 100 ns (supply-good bench)
+     - 12 of 13
+     - 12 of 12
+   * - 250 ns
+     - 9 of 13
+     - 12 of 12
+   * - 500 ns
+     -
+     - 12 of 12
+
+Every run that finished meets its rows with the figures above. The five start-up runs that stopped did so
+with "Timestep too small" during the ramp, at 4.81 to 9.66 us. The stop is not a fault of the circuit that the
+larger step shows. It follows from a Newton iteration that diverges within one long step across a fast
+internal transition, and design failures, section Stops located with the OSDI probe, records each run's
+iterates and the first device that returned a non-finite value. The 78 start-up runs took 15 CPU-minutes and
+the 60 supply-good runs 10 CPU-minutes.
