@@ -64,7 +64,7 @@ void *osdi_log;
 static void **real_log;
 static Descriptor *real;
 static double wild = 100.0, dump_from = -1;
-static bool per_iteration, seen_bad_input;
+static bool per_iteration, restart_from_accepted, seen_bad_input;
 static long evaluations, wild_reports, nonfinite_reports;
 
 /* iteration bookkeeping: an iteration starts when the first instance is evaluated again */
@@ -118,6 +118,7 @@ __attribute__((constructor)) static void probe_load(void) {
   if (getenv("PROBE_WILD")) wild = atof(getenv("PROBE_WILD"));
   if (getenv("PROBE_DUMP_FROM")) dump_from = atof(getenv("PROBE_DUMP_FROM"));
   per_iteration = getenv("PROBE_ITERATIONS") != NULL;
+  restart_from_accepted = getenv("PROBE_RESTART_FROM_ACCEPTED") != NULL;
 }
 
 static void report(const char *what, void *handle, void *instance, SimInfo *info, uint32_t returned) {
@@ -174,12 +175,31 @@ static void name_index(uint32_t index, void *handle, const char *terminal) {
   }
 }
 
+/* A diagnosis only, never a bench result: ngspice starts a shortened step again from the iterate that failed,
+ * and its own models restart from predicted voltages while OSDI models read that iterate. This puts the last
+ * accepted solution back before a step that goes back in time. */
+static void restart(SimInfo *info) {
+  static double *accepted;
+  static long restarts;
+  if (largest_index == 0) return;
+  if (info->abstime > iteration_time) {
+    accepted = realloc(accepted, (largest_index + 1) * sizeof *accepted);
+    memcpy(accepted, info->prev_solve, (largest_index + 1) * sizeof *accepted);
+  } else if (accepted) {
+    memcpy(info->prev_solve + 1, accepted + 1, largest_index * sizeof *accepted);
+    if (restarts++ < MAX_WILD_REPORTS)
+      fprintf(stderr, "probe RESTART t=%.9e from the solution accepted before it\n", info->abstime);
+  }
+}
+
 static uint32_t probe_eval(void *handle, void *instance, void *model, SimInfo *info) {
   *real_log = osdi_log;
   uint32_t *map = (uint32_t *)((char *)instance + real->node_mapping_offset);
 
   /* iteration boundary */
   if (!first_instance) first_instance = instance;
+  if (restart_from_accepted && instance == first_instance && info->abstime != iteration_time)
+    restart(info);
   if (instance == first_instance) {
     close_iteration();
     iteration = info->abstime == iteration_time ? iteration + 1 : 1;
