@@ -519,3 +519,67 @@ Resized loads and the macro on the extracted core (error on the drawn core, firs
    trim_codes_inside_typical would be missed, the resized ring and the extracted core are not in the design yet.
    The ratio must be restored first, by removing that interaction or by recentring R1, then k refitted.
 
+
+Stops located with the OSDI probe
+---------------------------------
+
+The kit's MOS and rppd models are OSDI libraries, and ``set ngdebug`` cannot see into them. ``make probe`` builds
+stand-ins from ``debug/osdi_probe.c`` that load the real libraries and pass every result on unchanged. They report
+the first device that returns a non-finite residual or Jacobian from finite terminal voltages and each device that
+sees a terminal beyond 100 V. With ``PROBE_ITERATIONS`` set they also print the largest voltage of every Newton
+iteration, and with ``PROBE_DUMP_FROM`` the whole iterate from that time on, which ``debug/probe_moves.py`` turns
+into the largest node moves between iterations. A run under the probe stops at the same time point as without it.
+A run folder of ``signoff sim`` is repeated under the probe with::
+
+    make probe
+    PROBE_ITERATIONS=1 PROBE_DUMP_FROM=4.8e-6 SPICE_USERINIT_DIR=$PWD/build/probe PDK=ihp-sg13g2 ngspice -b run.sp
+
+Start-up stops with a long largest step
+   On 2026-12-24 the start-up bench at slow_low_passives finished all 13 runs (-20 and 110 degC, a 3.6 V rail and
+   ten samples) at its own 25 ns largest step and at 5, 10 and 50 ns, but 1 of 13 runs stopped at 100 ns and 4 of
+   13 at 250 ns, each with 'timestep too small' and trouble node vdda during the ramp (``doc/crossings.rst``). In
+   every stop one attempted step spanned a fast transition and its Newton iteration ran away.
+
+   ============================ ======================== ======================================= ==========================================
+   Run, largest step            Attempted step           What moved first                        First non-finite device
+   ============================ ======================== ======================================= ==========================================
+   3.6 V rail, 250 ns           4.815 to 4.981 us,       bias start-up, xbias.start 0.91 to      xcore.xosc.xmsa3n, drain at -3.7 MV,
+                                vdda about 1.4 V         2.75 V (iteration 4), xldo.mirror at    iteration 9
+                                                         124 V (6)
+   sample 5, 250 ns             5.787 to 6.007 us,       bias start-up (pbias, start),           xcore.xosc.xmsa3p, drain at 1.2 GV,
+                                about 1.3 V              xldo.mirror at 143 V (11)               iteration 14
+   sample 10, 250 ns            7.442 to 7.621 us,       sense buffers and osc of the stopped    xcore.xref.xm4, gate at -14 MV,
+                                about 1.7 V              ring while vcore rises from about       iteration 13
+                                                         0.3 V, sgood at -5.7 kV (10)
+   sample 3, 250 ns             7.758 to 7.980 us,       enb, buffer and sense nodes of the      xcore.xref.xm3, source at -7.3 MV,
+                                about 1.8 V, to the      stopped ring while vcore rises from     iteration 14 of the retry to 7.786 us,
+                                iteration limit          0.39 V, 1.4 MV at the limit             which began from that iterate
+   sample 2, 100 ns             9.659 to 9.688 us,       level shifter (sense, ready, stack,     xshift.xmt, drain at 50 MV,
+                                about 2.3 V              block), sgood_n at -38 V (9)            iteration 56
+   ============================ ======================== ======================================= ==========================================
+
+   The first non-finite device is in every case a PSP transistor evaluated at megavolts, so the model is not at
+   fault. The iterate leaves the rails through the linear solves. The kit's OSDI libraries carry no limiting
+   functions (no OSDI_LIM_TABLE), so ngspice does not clamp a device's voltage change between iterations as it
+   does for its own MOSFET and diode models.
+
+How a diverged step becomes a stop
+   After a failed Newton iteration ngspice shortens the step by eight and starts again from the last iterate. Its
+   own models restart from voltages predicted from the accepted points, but an OSDI device reads the iterate as
+   it stands. In the 3.6 V run every retry from 4.836 us down to a step of 3e-19 s began with all 1227 node values
+   of the PSP devices non-finite, so no shorter step could succeed, and ngspice names vdda only because it is the
+   first unknown. With ``PROBE_RESTART_FROM_ACCEPTED`` set, the probe puts the accepted solution back before each
+   step that goes back in time. Four of the five runs then finish with the figures of their 5 ns runs (settle
+   0 us, one release, vcore peaks within 0.2 mV). The 3.6 V run still stops at 4.815 us. Its first retry starts
+   from the restored solution and every OSDI device returns finite values, yet the first linear solve is
+   non-finite, so some state outside the solution vector, which the probe cannot reach, is left over from the
+   failed attempt. That part is still open. The restart is a diagnosis and never a bench setting.
+
+   No circuit or bench was changed. The start-up bench keeps its 25 ns largest step, at which every start-up run
+   at the crossings and every sample at slow_low_passives finishes, but the cap only keeps the steps short of
+   these transitions and does not remove the run-away, as the 29 ns step that diverged at the level shifter
+   shows. The fix lies either in ngspice (a restart from the accepted solution for OSDI devices, or limiting in
+   the models) or in the circuit, by making the bias start-up, the regulator's start and the level shifter's
+   switch less abrupt at the rails where they happen. The earlier start-up and level-shifter stalls (sections
+   Start-up bench stalls and Level shifter stalls as it switches) probably followed the same path. The system
+   bench and the regulator-loop operating point have not been run under the probe yet.

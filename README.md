@@ -129,3 +129,4 @@ fails only on those ends `SIGNOFF OPEN`.
 | signoff/ | sign-off configuration, the locked limits copy and the open items |
 | layout/ | Magic Tcl script of the drawn sensing core |
 | doc/ | design review table, design failures, bench run records, crossings, layout picture |
+| debug/ | stand-ins for the kit's OSDI models that locate a non-finite Newton iterate, and a step sweep of a bench's runs |
