@@ -310,9 +310,10 @@ it is to a stop. The ten samples come from::
 Every one of the 13 start-up runs (-20 degC, 110 degC, a 3.6 V rail and ten samples) settles at 0 us with one
 release and a vcore peak of 1.200 to 1.225 V, and the 12 supply-good runs give a rising rail of 2.446 to
 2.484 V and a falling rail of 2.172 to 2.207 V. ``debug/step_sweep.sh`` then reruns each of these runs with the
-deck's largest step changed, for example::
+deck's largest step changed, right after the ``signoff sim`` call of its bench::
 
-    debug/step_sweep.sh build/signoff/cross build/cross/sweep_startup 5n 10n 50n 100n 250n
+    debug/step_sweep.sh build/signoff/cross build/cross/sweep_startup 5n 10n 25n 50n 100n 250n
+    debug/step_sweep.sh build/signoff/cross build/cross/sweep_supply_good 25n 50n 0.1u 0.25u 0.5u
 
 .. list-table::
    :header-rows: 1
@@ -343,8 +344,8 @@ deck's largest step changed, for example::
      - 12 of 12
 
 Every run that finished meets its rows with the figures above. The five start-up runs that stopped did so
-with "Timestep too small" during the ramp, at 4.81 to 9.66 us. The stop is not a fault of the circuit that the
-larger step shows. It follows from a Newton iteration that diverges within one long step across a fast
-internal transition, and design failures, section Stops located with the OSDI probe, records each run's
-iterates and the first device that returned a non-finite value. The 78 start-up runs took 15 CPU-minutes and
-the 60 supply-good runs 10 CPU-minutes.
+with "Timestep too small" during the ramp, at 4.81 to 9.66 us. In each of them a Newton iteration diverged
+within one long step across a fast start-up transition, and no fault of the circuit was found behind them.
+Design failures, section Stops located with the OSDI probe, records each run's iterates and the first device
+that returned a non-finite value. The 78 start-up runs took 15 CPU-minutes and
+the 60 supply-good runs 11 CPU-minutes.
