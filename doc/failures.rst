@@ -567,8 +567,8 @@ How a diverged step becomes a stop
    After a failed Newton iteration ngspice shortens the step by eight and starts again from the last iterate. Its
    own models restart from voltages predicted from the accepted points, but an OSDI device reads the iterate as
    it stands. In the 3.6 V run every retry from 4.836 us down to a step of 3e-19 s began with all 1227 node values
-   of the PSP devices non-finite, so no shorter step could succeed, and ngspice names vdda only because it is the
-   first unknown. With ``PROBE_RESTART_FROM_ACCEPTED`` set, the probe puts the accepted solution back before each
+   of the PSP devices non-finite, so no shorter step could succeed, and the trouble node in ngspice's message
+   (vdda) says nothing about the device. With ``PROBE_RESTART_FROM_ACCEPTED`` set, the probe puts the accepted solution back before each
    step that goes back in time. Four of the five runs then finish with the figures of their 5 ns runs (settle
    0 us, one release, vcore peaks within 0.2 mV). The 3.6 V run still stops at 4.815 us. Its first retry starts
    from the restored solution and every OSDI device returns finite values, yet the first linear solve is
