@@ -519,6 +519,31 @@ Resized loads and the macro on the extracted core (error on the drawn core, firs
    trim_codes_inside_typical would be missed, the resized ring and the extracted core are not in the design yet.
    The ratio must be restored first, by removing that interaction or by recentring R1, then k refitted.
 
+Design ratio recentred on the extracted typical part (error on the drawn core, second attempt)
+   The trim's design ratio was moved from 0.801 to 0.820, the extracted typical part's f(85 degC)/f(25 degC) at
+   the probe codes, so that the typical part keeps rtrim 4 and itrim 6 (60.70 MHz at 25 degC) with a code to
+   spare at each end. Slow and fast stay pinned at rtrim 0 and 7 (ratios 0.8633 and 0.7564 against 0.8457 and
+   0.7402 on the schematic), and the shared k fitted at -10, 40 and 100 degC is -0.1845. It leaves 1.70, 3.65 and
+   2.50 degC at typical, slow and fast (slow at -20 degC, missed), and no shared k does better than 3.03 degC
+   (``TRIM_THREADS=1 signoff sim signoff/ott.toml trim --samples 0 --at fit=1 -j 3`` with the macro on the
+   extraction, window at 3.0 us, 54 to 66 CPU-minutes a corner, 2026-12-24). The curvature that each slow reading
+   asks for scatters with temperature (k of -0.125, -0.181, -0.112 and -0.218 at -20, -10, 0 and 40 degC), which
+   no smooth shape does, so the slow readings still carry about 0.3 % of error, about 1 degC. Those readings start
+   on a settled vcore (1.2002 to 1.2009 V in every window), so the error is in the ring or its bias. Two checks
+   on copies of the slow decks: the extraction's coupling from the ring's bias node iosc to the reference gate
+   line and the trim unit gates (14 fF together), moved to ground, changed the slow readings by at most 0.1 %; the
+   schematic with the drawn wire loads as plain capacitors to ground asks for k = -0.163 at slow and -20 degC,
+   against -0.125 extracted and -0.177 on the schematic without wire loads. The macro stays on the schematic core.
+
+Trim readings on a recovering regulator
+   In the trim logs of the sign-off run on a clean clone of 28c1ae6, vcore averaged over the reading window
+   (1.35 us after the ring's start) was 1.1978 to 1.1986 V at typical, 1.1916 to 1.1955 V at slow and 1.2000 to
+   1.2009 V at fast, against 1.2002 to 1.2009 V in the extracted core's windows at 3.0 us. At slow the regulator
+   is still recovering from the ring's start, and the 3.9 mV spread between readings is about 0.3 % of frequency,
+   about 1 degC at the slow slope, so the schematic error and supply-shift figures at slow carry that much reading
+   error. A window at 3.0 us costs about twice the CPU; the model bench's preload is the cheaper repair and is not
+   yet in the trim bench (signoff/pending, trim_settling).
+
 
 Stops located with the OSDI probe
 ---------------------------------
