@@ -544,6 +544,42 @@ Trim readings on a recovering regulator
    error. A window at 3.0 us costs about twice the CPU; the model bench's preload is the cheaper repair and is not
    yet in the trim bench (signoff/pending, trim_settling).
 
+Resized ring with its drawn wire loads in the macro (schematic)
+   With 4.2 um loads, the ring's drawn wire loads in every macro bench (build/cells/ott_oscillator_wired.spice),
+   the design ratio at that ring's typical value (0.825) and the trim readings on the model bench's regulator
+   preload, ``make curvature`` fitted k = -0.180 and left 1.66, 2.43 and 2.85 degC at typical, slow and fast, with
+   the fast step at slow 0.913 degC (slope 171 kHz/degC at 110 degC) and every reading's curvature smooth in
+   temperature. The preload at full strength made the operating point's source-ramp fallback fail at slow and
+   -10 degC (the trim deck's transistor flop already keeps gmin and source stepping from converging), so it fades
+   out below a 2.6 V rail. The model bench on the same netlists then missed model_agreement at fast (1.31 degC
+   at 110 degC) and its slow reading at -20 degC failed its operating point, so this ring is not in the design
+   yet (single runs on 2026-12-24, ``signoff sim signoff/ott.toml trim --samples 0 --at fit=1`` and ``signoff sim
+   signoff/ott.toml model``, 17.8 CPU-minutes for the slow trim fit).
+
+Reference loop rings after the ring's start
+   The reference's loop (drain1, M2, pbias, M4, r1top, M1) has 23.5 degrees of phase margin on the schematic at
+   typical and -20 degC and 16.7 at slow, broken at M2's gate with the ring stopped, because C4's pole is not
+   dominant enough to keep the cold crossover (about 3 MHz) away from the r1top pole (R1 about 300 kohm). The
+   drawing added 102 fF to r1top, 33.5 fF of it from a pbias track beside it along both mirror rows, and the
+   extracted margin falls to 11.3 and 2.8 degrees. After the ring's 50 mV vcore dip the loop rings at about
+   1.7 MHz, so the extracted ring at slow and -20 degC swung from -0.69 % to +0.40 % and was still swinging at
+   8 us. This is the slow settling of the extracted readings above. A 50 kohm rppd (RZ) in series with C4 and the
+   M3 drains moved onto the gate track (pbias to r1top coupling 5.1 fF) give 49.9 to 59.3 degrees on the schematic
+   and 37.3 to 44.8 on the extraction when cold, and the extracted readings settle within 0.02 % from 2.2 us. With
+   RZ, the start-up deck at slow and 3.6 V stops on a NaN at 10.22 us, and runs through with a 20 ns largest step
+   or with an ideal RZ, so RZ is not in the design yet (hand-run decks and ``signoff sim signoff/ott.toml startup
+   --corner slow``, 2026-12-24).
+
+Model bench on the extracted core
+   On the extraction the model bench's readings from 1.0 us caught the reference's ringing (0.96 % low at typical
+   and -20 degC), and model_agreement read 1.99, 1.37 and 2.25 degC. Taking each reading as the constant of a fit
+   (constant, damped sinusoid and decaying exponential) to the cycle frequencies from 1 to 2 us, and a cubic V_GS
+   term fitted with a fourth reading at 70 degC, gave 0.23, 0.26 and 0.57 degC and a precise step of at most
+   0.061 degC, at 58 CPU-minutes for the three corners. A planted slip for the drawn core, the ring's bias diode
+   MND entered and drawn with four fingers like its starvers, passes DRC and LVS and reads a precise step of
+   0.175 degC at slow. Both wait for the extracted core (2026-12-24, ``signoff sim signoff/ott.toml model`` with
+   the core from its layout).
+
 
 Stops located with the OSDI probe
 ---------------------------------
