@@ -609,3 +609,23 @@ The sign-off run of ``.ci/run`` on a clean clone of 75e00aa, with the stand-in i
 8 cores, 62 minutes and 387 CPU-minutes, a ``make convert`` run beside it), ended the same way: SIGNOFF PASS for
 ``signoff/ott.toml`` (28 of 28 rows, 3 of 3 faults) and SIGNOFF OPEN for ``signoff/core.toml``. Its figures differ
 from the run above only in the system rows: count error 0.54 counts worst, reference drift at most 0.0021 %.
+
+Drawn ring and reference loop
+-----------------------------
+
+Single runs on 2026-12-24, one ngspice thread a simulation, none of them in the committed design
+(``doc/failures.rst``, Ring on its extraction):
+
+- Macro on the extracted core with 4.2 um ring loads and the design ratio at 0.820:
+  ``TRIM_THREADS=1 signoff sim signoff/ott.toml trim --samples 0 --at fit=1 -j 3``. rtrim 4, 0 and 7, itrim 6, 12
+  and 2, shared k -0.1845, error 1.70, 3.65 and 2.50 degC at typical, slow and fast, 54 to 66 CPU-minutes a
+  corner, 2.5 to 5 CPU-minutes a reading with the window at 3.0 us.
+- Macro on the schematic with the ring's drawn wire loads, 4.2 um loads, design ratio 0.825 and the regulator
+  preload in the trim readings: the same command on the schematic netlists, k -0.180, error 1.66, 2.43 and
+  2.85 degC, fast step at most 0.913 degC (slow), 17.8 CPU-minutes for the slow corner's fit (14 runs).
+  ``signoff sim signoff/ott.toml model --corner fast,typical,slow -j 3`` on the same netlists: agreement 0.76 and
+  1.31 degC at typical and fast, slow's -20 degC reading failed its operating point.
+- Reference loop gain broken at M2's gate, AC with the ring stopped: 23.5, 16.7 and 26.3 degrees at typical,
+  slow and fast, -20 degC, on the schematic, and 11.3, 2.8 and 14.3 extracted; with a 50 kohm RZ on C4, 51.8,
+  49.9 and 59.3 on the schematic and 43.3, 37.3 and 44.8 extracted.
+- Start-up and supply-good at the six crossings, and the step sweep at slow_low_passives: ``doc/crossings.rst``.
