@@ -629,3 +629,8 @@ Single runs on 2026-12-24, one ngspice thread a simulation, none of them in the 
   slow and fast, -20 degC, on the schematic, and 11.3, 2.8 and 14.3 extracted; with a 50 kohm RZ on C4, 51.8,
   49.9 and 59.3 on the schematic and 43.3, 37.3 and 44.8 extracted.
 - Start-up and supply-good at the six crossings, and the step sweep at slow_low_passives: ``doc/crossings.rst``.
+
+The sign-off run of ``.ci/run`` on a clean clone of 7032378 (2026-12-24, 8 cores, 47 minutes and 301
+CPU-minutes) ended SIGNOFF PASS for ``signoff/ott.toml`` (3 of 3 planted faults caught) and SIGNOFF OPEN for
+``signoff/core.toml`` (core_freq_min, pending). The design is that of the runs above; the start-up bench now
+prints its settle times as they are.
