@@ -272,8 +272,8 @@ finished. These figures are unmet or not judged.
    * - slow_high_rail
      - startup.settle_us at 110 degC
      - 0.0018 us, measured, but ``signoff sim`` does not judge the startup row and exits 1, because it reads a
-       figure this far under its limit as one that lacks its unit's prefix. The bench needs ``as_printed =
-       ["settle_us"]`` in ``signoff/ott.toml``.
+       figure this far under its limit as one that lacks its unit's prefix. The startup bench in
+       ``signoff/ott.toml`` now has ``as_printed = ["settle_us"]``; this crossing was not rerun with it.
      - max 20 us
    * - slow_low_passives
      - trim.slope_110_khz_per_c
