@@ -565,7 +565,8 @@ Reference loop rings after the ring's start
    1.7 MHz, so the extracted ring at slow and -20 degC swung from -0.69 % to +0.40 % and was still swinging at
    8 us. This is the slow settling of the extracted readings above. A 50 kohm rppd (RZ) in series with C4 and the
    M3 drains moved onto the gate track (pbias to r1top coupling 5.1 fF) give 49.9 to 59.3 degrees on the schematic
-   and 37.3 to 44.8 on the extraction when cold, and the extracted readings settle within 0.02 % from 2.2 us. With
+   and 37.3 to 44.8 on the extraction when cold, and every extracted reading that was run settles within 0.02 % from 2.2 us (slow and fast at 110 degC were
+   not run). With
    RZ, the start-up deck at slow and 3.6 V stops on a NaN at 10.22 us, and runs through with a 20 ns largest step
    or with an ideal RZ, so RZ is not in the design yet (hand-run decks and ``signoff sim signoff/ott.toml startup
    --corner slow``, 2026-12-24).
