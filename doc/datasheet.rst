@@ -182,11 +182,14 @@ until sgood falls, whether or not a conversion is in progress.
 Power-up
 --------
 
-The rail ramps and the regulator follows it until vcore reaches vref. The reference starts on vcore with the ring
-held stopped. Once the rail passes the rising trip of the supply-good comparator (about 2.48 V) and vcore is above
-about 1.07 V, sgood rises in the vcore domain and releases the logic's reset through two flops. 256 clk cycles
-later ott_control starts the ring, and 64 cycles after that, when the regulator has recovered from the ring's load
-step, it raises ready. The first conversion can start 32 us after sgood.
+On the tested 10 us ramp the regulator follows the rail until vcore reaches vref. On a slower ramp vcore follows
+the rail above vref until the rail passes about 1.5 V: below that the amplifier has no headroom and holds the pass
+gate low, and the pass gate's slew pull-up, which carries the fast ramp, passes almost no current on a slow one.
+vcore then settles at vref (Rail slew in Limits of use). The reference starts on vcore with the ring held stopped.
+Once the rail passes the rising trip of the supply-good comparator (about 2.48 V) and vcore is above about 1.07 V,
+sgood rises in the vcore domain and releases the logic's reset through two flops. 256 clk cycles later ott_control
+starts the ring, and 64 cycles after that, when the regulator has recovered from the ring's load step, it raises
+ready. The first conversion can start 32 us after sgood.
 
 vref must be valid before vdda passes 2.0 V. The regulator follows vref in unity feedback and the comparator sets
 its trip by comparing a divider of the rail with vref, so neither vcore nor the trip is defined without it. The
@@ -505,7 +508,8 @@ the worst measured corner, and a corner that was not measured is named so, with 
      - routed logic (OpenROAD)
      - B, flow
 
-The project adds rows of its own that a user of the macro will care about:
+The project adds rows of its own that a user of the macro will care about. Their limits are the design's own; the
+1.32 V on vcore is sg13_lv nominal plus 10 %, below the devices' 1.65 V rating (Rail slew in Limits of use):
 
 .. list-table::
    :header-rows: 1
@@ -664,8 +668,11 @@ Rail dips
 
 Rail slew
    The rail must rise no faster than the tested 10 us ramp (0.36 V/us to 3.6 V). A 0.6 V rail step in 0.1 us took
-   vcore to 1.59 V in an analysis deck, because the regulator does not follow a 6 V/us step, and the sg13_lv core is
-   rated for 1.32 V.
+   vcore to 1.59 V in an analysis deck, because the regulator does not follow a 6 V/us step. A slower ramp is
+   allowed. It takes vcore above the design's 1.32 V target while the rail is below about 1.5 V (Power-up), but
+   within the rating of the sg13_lv devices, V_GS at most 1.65 V at 125 degC (SG13G2 process specification,
+   sections 2.1 and 2.2). The 1.32 V limit of the Performance tables holds on the tested ramp and through a
+   conversion; no bench of the project runs a slower ramp.
 
 Held start
    A start that is high through reset or power-up never fires, because its synchroniser resets to ones and sees no

@@ -8,7 +8,7 @@ Regulator and rail side
 -----------------------
 
 vcore overshoot on the rail ramp
-   On a 10 us ramp to 3.6 V vcore reached 1.387 V, above the 1.32 V limit of the sg13_lv core. The amplifier's
+   On a 10 us ramp to 3.6 V vcore reached 1.387 V, above the design's 1.32 V limit for vcore. The amplifier's
    tail could not slew the Miller capacitor as fast as the rail rose, so the pass gate fell behind the rail.
    Fixed with a rail-slew pull-up: a 2.2 pF capacitor to ground senses the rail's rise and its charging current is
    mirrored 1:3 onto the pass gate. The peak is now 1.23 to 1.25 V on the start-up bench.
