@@ -509,7 +509,7 @@ the worst measured corner, and a corner that was not measured is named so, with 
      - B, flow
 
 The project adds rows of its own that a user of the macro will care about. Their limits are the design's own; the
-1.32 V on vcore is sg13_lv nominal plus 10 %, below the devices' 1.65 V rating (Rail slew in Limits of use):
+1.32 V on vcore is sg13_lv nominal plus 10 %, not the devices' rating (Rail slew in Limits of use):
 
 .. list-table::
    :header-rows: 1
@@ -669,10 +669,9 @@ Rail dips
 Rail slew
    The rail must rise no faster than the tested 10 us ramp (0.36 V/us to 3.6 V). A 0.6 V rail step in 0.1 us took
    vcore to 1.59 V in an analysis deck, because the regulator does not follow a 6 V/us step. A slower ramp is
-   allowed. It takes vcore above the design's 1.32 V target while the rail is below about 1.5 V (Power-up), but
-   within the rating of the sg13_lv devices, V_GS at most 1.65 V at 125 degC (SG13G2 process specification,
-   sections 2.1 and 2.2). The 1.32 V limit of the Performance tables holds on the tested ramp and through a
-   conversion; no bench of the project runs a slower ramp.
+   allowed. It takes vcore above the design's 1.32 V limit (Power-up), but within the rating of the sg13_lv
+   devices, V_GS at most 1.65 V at 125 degC (SG13G2 process specification, sections 2.1 and 2.2). The 1.32 V
+   limit holds on the tested ramp and through a conversion; no bench of the project runs a slower ramp.
 
 Held start
    A start that is high through reset or power-up never fires, because its synchroniser resets to ones and sees no

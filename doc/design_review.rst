@@ -112,7 +112,7 @@ covers it. Measured figures are in ``doc/runs.rst`` with the run that made them.
      - Bench CPU times in ``doc/runs.rst``.
    * - R1
      - A 10 us ramp of vdda to 3.6 V asks the amplifier to slew the Miller capacitor faster than its tail allows,
-       so vcore can overshoot to about 2.2 V, above the sg13_lv devices' 1.65 V rating.
+       so vcore can overshoot well above the design's 1.32 V limit.
      - high
      - The pass gate gets its own pull-up so that it follows the rail, and vcore must stay at or below 1.32 V.
      - ``startup.vcore_peak_v`` and ``system.vcore_peak_v``.
