@@ -634,3 +634,9 @@ The sign-off run of ``.ci/run`` on a clean clone of 7032378 (2026-12-24, 8 cores
 CPU-minutes) ended SIGNOFF PASS for ``signoff/ott.toml`` (3 of 3 planted faults caught) and SIGNOFF OPEN for
 ``signoff/core.toml`` (core_freq_min, pending). The design is that of the runs above; the start-up bench now
 prints its settle times as they are.
+
+The sign-off run of ``.ci/run`` on a clean clone of 789b329 with ``../shared`` beside it (2026-12-25, idle 8-core
+machine, ``HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run``: 50.4 minutes wall time, 331 CPU-minutes of
+user time) ended SIGNOFF PASS for ``signoff/ott.toml`` (3 of 3 planted faults caught, lock 2 of 2) and SIGNOFF
+OPEN for ``signoff/core.toml`` (core_freq_min, pending). The design is that of the run above; only documents and
+the two vcore_peak rows' descriptions changed.
